@@ -40,7 +40,7 @@ xdriver_n_l2 n_l1 n_plate_l2 VDD VREF VSS driver units=2
 xdriver_n_l1 n_l0 n_plate_l1 VDD VREF VSS driver units=1
 
 * comparator and trim pair
-xcomparator top_p top_n comp_clk TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 dec VDD VSS comparator
+xcomparator top_p top_n comp_clk TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 dec VREF VDD VSS comparator
 
 * control line loads
 * about 150 um of Metal2 from the controller's edge to each driver, at 0.04 fF/um

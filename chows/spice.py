@@ -36,7 +36,7 @@ vclock clock_source 0 pulse(0 {{vdd}} {delay}n 100p 100p {high}n {period}n)
 xclock clk clock_source bench 0 sg13g2_buf_4
 {trim_pins}
 
-xdut inp inn clk trim5 trim4 trim3 trim2 trim1 trim0 dec vdd 0 comparator
+xdut inp inn clk trim5 trim4 trim3 trim2 trim1 trim0 dec vref vdd 0 comparator
 xcapture capture_q capture_qn clk_n dec bench bench 0 sg13g2_dfrbp_1
 xclock_n clk_n clk bench 0 sg13g2_inv_1
 """

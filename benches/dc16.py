@@ -1,6 +1,7 @@
 """Trim the comparator at the corner, then convert the sixteen DC inputs with that code."""
 
-from chows import convert, decks, measure, spice, trim
+from benches import convert, decks
+from chows import measure, spice, trim
 
 
 def trim_lines(code):

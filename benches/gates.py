@@ -1,6 +1,7 @@
 """The macro with its kit-cell controller against the RTL controller, on three DC inputs."""
 
-from chows import decks, measure
+from benches import decks
+from chows import measure
 
 INPUTS = (-0.6, 0.05, 0.65)
 CONVERSIONS_NS = 100 * (len(INPUTS) + 1)

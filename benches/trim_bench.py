@@ -1,6 +1,7 @@
 """The production trim on the transistor comparator, one sample at one corner."""
 
-from chows import decks, spice, trim
+from benches import decks
+from chows import spice, trim
 
 # the largest step that the residual limit allows, where the residual bisection starts
 STEP_MV = 1.3

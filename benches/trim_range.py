@@ -1,6 +1,7 @@
 """Span of the trim from zero to full trim of either sign, and its largest single step."""
 
-from chows import decks, spice, trim
+from benches import decks
+from chows import spice, trim
 
 # Codes on each side of every binary carry and of both ends, where the largest step of a
 # binary-weighted array lies.
