@@ -59,10 +59,24 @@ corners: setup rtl syn
 mismatch: setup rtl
 	signoff sim -j $(JOBS) $(CONFIG) dc16 --samples $(SEEDS)
 
+# signoff sim draws at least two samples, so SEED picks a pair of mismatch draws
 trim: setup
-	signoff sim $(CONFIG) trim --corner $(CORNER) --samples 1 --seed $(SEED)
+	signoff sim -j 2 $(CONFIG) trim --corner $(CORNER) --samples 2 --seed $(SEED)
 
-crossings model extract layout:
+# comparator and trim pair, drawn from the kit's device generators
+layout: build/layout/comparator.gds
+
+build/layout/comparator.gds: layout/comparator.tcl layout/extblock.py
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc ../../layout/comparator.tcl < /dev/null > magic.log 2>&1 || (cat magic.log; exit 1)
+	@test -s $@ || (cat build/layout/magic.log; exit 1)
+	$(PYTHON) layout/extblock.py $@
+
+extract: layout
+	signoff extract signoff/comparator.toml
+
+crossings model:
 	@echo "make $@ is not built yet; it is listed in signoff/pending"; exit 1
 
 clean:

@@ -1,4 +1,4 @@
-"""Trim the comparator at the corner, then convert the sixteen DC inputs with that code."""
+"""Trim the comparator as in production, then convert the sixteen DC inputs at the corner with that code."""
 
 from benches import convert, decks
 from chows import measure, spice, trim
@@ -14,13 +14,17 @@ def main():
     env = decks.environment()
     folder = env["folder"]
 
-    comparator = spice.Ngspice(folder / "trim", env["header"], env["netlist"], env["vdd"])
+    comparator = spice.Ngspice(
+        folder / "trim", env["header"], env["netlist"], trim.PRODUCTION_VDD, trim.PRODUCTION_TEMP
+    )
     try:
-        code, saturated = trim.search(comparator)
+        found = trim.production(comparator)
     finally:
         comparator.close()
+    code = found.code
     print(f"trim_code = {code}")
-    if saturated:
+    print(f"  found at {trim.PRODUCTION_VDD} V and {trim.PRODUCTION_TEMP:.0f} C, held at {env['vdd']} V and {env['temp']:.0f} C")
+    if found.saturated:
         print("  the search ended at full trim, so the offset lies at or beyond the trim range")
 
     deck = decks.write(

@@ -19,6 +19,7 @@ def environment():
             "header": Path(os.environ["SIGNOFF_HEADER"]),
             "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
             "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "temp": float(os.environ["SIGNOFF_TEMP"]),
             "corner": os.environ["SIGNOFF_CORNER"],
         }
     except KeyError as missing:

@@ -8,24 +8,29 @@ from pathlib import Path
 from chows.trim import Comparator
 
 BIT_PERIOD_NS = 6.25
+# decisions are read, and the inputs moved, this long after the falling clock edge
+READ_AFTER_FALL_NS = 0.2
 MARKER = "chows-command-done"
-MEASURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
+VALUE = re.compile(r"^\s*([\w\[\]()-]+)\s*=\s*([-+0-9.eE]+)\s*$")
 # Warnings such as a failed gmin stepping that source stepping then mends are not failures.
 FAILURE = re.compile(
     r"^\s*error|timestep too small|simulation\(s\) aborted|transient solution failed|no circuit|aren't any circuits",
     re.IGNORECASE,
 )
+STOPPED = re.compile(r"condition met")
 
 BENCH = """* comparator under trim, inputs tied about the common mode
-.param vd=0 vc=0.6 t5=0 t4=0 t3=0 t2=0 t1=0 t0=0
+.param t5=0 t4=0 t3=0 t2=0 t1=0 t0=0
 .options method=gear reltol=1e-4
 
 vdd vdd 0 {{vdd}}
 vbench bench 0 {{vdd}}
+vreference reference_source 0 {{vref}}
+xreference reference_source vref 0 rppd w=4u l=0.5u
 
 * inputs through the source resistance, loaded as by the top plates
-vinp source_p 0 {{vc + vd/2}}
-vinn source_n 0 {{vc - vd/2}}
+vinp source_p 0 0.6
+vinn source_n 0 0.6
 xsource_p source_p inp 0 rppd w=2u l=0.5u
 xsource_n source_n inn 0 rppd w=2u l=0.5u
 xtop_p inp 0 cap_cmim w=46u l=46u
@@ -44,7 +49,7 @@ xclock_n clk_n clk bench 0 sg13g2_inv_1
 
 def bench_text(header, netlist):
     trim_pins = "\n".join(
-        f"vtrim{k} trim_source{k} 0 {{t{k}}}\nxtrim{k} trim{k} trim_source{k} bench 0 sg13g2_buf_1"
+        f"vtrim{k} trim_source{k} 0 {{t{k}*vdd}}\nxtrim{k} trim{k} trim_source{k} bench 0 sg13g2_buf_1"
         for k in reversed(range(6))
     )
     body = BENCH.format(
@@ -54,37 +59,47 @@ def bench_text(header, netlist):
     return f"comparator trim bench\n.include {header}\n.include {netlist}\n.include {cells}\n{body}.end\n"
 
 
-def parse_measures(lines, names):
-    """Values of the named measures in ngspice's answer; a missing or garbled one fails."""
-    found = {}
+def read_time(decision):
+    """Time at which decision k (0 for the high phase after the first rising edge) is read."""
+    return (decision + 1) * BIT_PERIOD_NS + READ_AFTER_FALL_NS
+
+
+def parse_value(lines, name):
+    """The value that ngspice printed for name; a failure, a missing or a garbled value fails."""
     for line in lines:
         if FAILURE.search(line) and "->" not in line:
             raise RuntimeError(f"ngspice reported: {line.strip()}")
-        match = MEASURE.match(line)
-        if match and match.group(1) in names:
+    for line in lines:
+        match = VALUE.match(line)
+        if match and match.group(1) == name:
             try:
-                found[match.group(1)] = float(match.group(2))
+                return float(match.group(2))
             except ValueError:
                 raise RuntimeError(f"ngspice gave a garbled value: {line.strip()}") from None
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise RuntimeError(f"ngspice gave no value for {', '.join(missing)}")
-    return [found[name] for name in names]
+    raise RuntimeError(f"ngspice gave no value for {name}")
 
 
 class Ngspice(Comparator):
     """The comparator and trim pair of the signoff netlist, at the corner of the header.
 
-    Every call changes parameters, resets and runs a transient of one settling cycle and
-    count decisions. transient_ns counts the simulated time, which the bench keeps under
-    its budget.
+    One transient runs on while only the input moves. It is paused just after each
+    decision, the decision is read and the inputs are altered for the next one, so no
+    cycle is spent on settling. A new trim code or new conditions need a reset and a new
+    operating point, and the first decision after it is not read. transient_ns counts the
+    simulated time, which the bench keeps under its budget.
     """
 
-    def __init__(self, folder, header, netlist, vdd, command=("ngspice", "-p")):
+    def __init__(self, folder, header, netlist, vdd, temp, command=("ngspice", "-p")):
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
         self.vdd = vdd
+        self.temp = temp
         self.transient_ns = 0.0
+        self.resets = 0
+        self.code = None
+        self.decision = None
+        self.started = False
+        self.step = "200p"
         deck = self.folder / "trim_bench.sp"
         deck.write_text(bench_text(header, netlist))
         self.log = open(self.folder / "trim_bench.log", "w")
@@ -114,35 +129,67 @@ class Ngspice(Comparator):
             lines.append(line)
         raise RuntimeError(f"ngspice ended during '{command}'; see {self.log.name}")
 
-    def ones(self, code, differential_mv, common_mode, count):
+    def conditions(self, vdd, temp):
+        if (vdd, temp) != (self.vdd, self.temp):
+            self.vdd, self.temp = vdd, temp
+            self.decision = None
+
+    def _inputs(self, differential_mv, common_mode):
+        half = differential_mv * 1e-3 / 2
+        self._send(f"alter vinp dc={common_mode + half:.9g}")
+        self._send(f"alter vinn dc={common_mode - half:.9g}")
+
+    def _restart(self, code, differential_mv, common_mode):
+        # alterparam takes one parameter a command and ignores the rest of the line
         sign, magnitude = divmod(code, 32)
         bits = [(magnitude >> k) & 1 for k in range(5)] + [sign]
-        values = {f"t{k}": self.vdd if bit else 0 for k, bit in enumerate(bits)}
-        values.update(vd=f"{differential_mv * 1e-3:.9g}", vc=common_mode)
-
-        # alterparam takes one parameter a command and ignores the rest of the line
-        for name, value in values.items():
-            self._send(f"alterparam {name}={value}")
+        for k, bit in enumerate(bits):
+            self._send(f"alterparam t{k}={bit}")
+        self._send(f"alterparam vdd={self.vdd}")
         self._send("reset")
-        stop = (count + 1) * BIT_PERIOD_NS + 0.5
+        self._send("destroy all")
+        self._send(f"option temp={self.temp}")
+        self._inputs(differential_mv, common_mode)
+        self.code = code
+        self.decision = -1
+        self.resets += 1
+        self.started = False
 
-        # A transient that stops on too small a time step is run again with a finer output
-        # step, which bounds the internal one from the start.
-        for step in ("50p", "10p"):
-            answer = self._send(f"tran {step} {stop}n")
-            self.transient_ns += stop
-            if not any(FAILURE.search(line) for line in answer if "->" not in line):
-                break
-            self._send("reset")
+    def _advance(self):
+        """Run on to the next decision and read it."""
+        self.decision += 1
+        at = read_time(self.decision)
+        self._send("delete all")
+        self._send(f"stop when time > {at:.4f}n")
+        answer = self._send("resume" if self.started else f"tran {self.step} 20u")
+        self.started = True
+        if any(FAILURE.search(line) for line in answer if "->" not in line):
+            raise RuntimeError("transient failed: " + "".join(answer[-3:]).strip())
+        if not any(STOPPED.search(line) for line in answer):
+            raise RuntimeError(f"the transient ended before {at:.2f} ns; see {self.log.name}")
+        self.transient_ns += BIT_PERIOD_NS if self.decision else read_time(0)
+        self._send("let last = length(time) - 1")
+        return parse_value(self._send("print v(dec)[last]"), "v(dec)[last]")
+
+    def _decisions(self, code, differential_mv, common_mode, count):
+        if self.decision is None or code != self.code:
+            self._restart(code, differential_mv, common_mode)
+            self._advance()
         else:
-            raise RuntimeError(f"the transient failed; see {self.log.name}")
+            self._inputs(differential_mv, common_mode)
+        return [self._advance() for _ in range(count)]
 
-        names = [f"decision{k}" for k in range(1, count + 1)]
-        answer = []
-        for k, name in enumerate(names, start=1):
-            at = (k + 1) * BIT_PERIOD_NS
-            answer += self._send(f"meas tran {name} find v(dec) at={at}n")
-        levels = parse_measures(answer, names)
+    def ones(self, code, differential_mv, common_mode, count):
+        # A transient that stops on too small a time step is started again from a reset with
+        # a finer output step, which bounds the internal one from the start.
+        try:
+            levels = self._decisions(code, differential_mv, common_mode, count)
+        except RuntimeError as failure:
+            if self.step != "200p" or "transient" not in str(failure):
+                raise
+            self.step = "20p"
+            self.decision = None
+            levels = self._decisions(code, differential_mv, common_mode, count)
         return sum(level > self.vdd / 2 for level in levels)
 
     def close(self):

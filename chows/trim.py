@@ -7,7 +7,11 @@ DECISIONS = 16
 MAGNITUDE_BITS = 5
 FULL_MAGNITUDE = (1 << MAGNITUDE_BITS) - 1
 COMMON_MODES = (0.600, 0.573)
-RESOLUTION_MV = 0.02
+RESOLUTION_MV = 0.05
+PRODUCTION_VDD = 1.2
+PRODUCTION_TEMP = 27.0
+# the largest step that the residual limit allows, where the flip-point searches start
+LARGEST_STEP_MV = 1.3
 
 # With TRIM5 high the trim raises the comparator's threshold, so it answers 1 less often.
 RAISING_SIGN = 1
@@ -15,6 +19,9 @@ RAISING_SIGN = 1
 
 class Comparator:
     """One decision source, transistors or a stand-in."""
+
+    def conditions(self, vdd, temp):
+        """Supply and temperature of the decisions that follow."""
 
     def ones(self, code, differential_mv, common_mode, count):
         """Decisions of 1 (inp above inn) out of count, at a trim code and an input."""
@@ -27,20 +34,38 @@ class StandIn(Comparator):
     A positive offset makes it answer 1 at zero input. Each magnitude step moves the
     threshold by step_mv, raised for TRIM5 low and lowered for TRIM5 high, and the
     threshold moves by drift_mv_per_v for each volt the common mode falls below 0.6 V.
+    The offset moves by offset_mv_per_c and the step by step_pct_per_c for each degree
+    away from 27 C, and steps lists per-magnitude step sizes where they are unequal.
     """
 
-    def __init__(self, offset_mv, step_mv, noise_mv=0.0, seed=1, drift_mv_per_v=0.0, sign_raises=RAISING_SIGN):
+    def __init__(self, offset_mv, step_mv, noise_mv=0.0, seed=1, drift_mv_per_v=0.0,
+                 sign_raises=RAISING_SIGN, offset_mv_per_c=0.0, step_pct_per_c=0.0, steps=None):
         self.offset_mv = offset_mv
         self.step_mv = step_mv
         self.noise_mv = noise_mv
         self.drift_mv_per_v = drift_mv_per_v
         self.sign_raises = sign_raises
+        self.offset_mv_per_c = offset_mv_per_c
+        self.step_pct_per_c = step_pct_per_c
+        self.steps = steps
+        self.temp = PRODUCTION_TEMP
         self.random = random.Random(seed)
+
+    def conditions(self, vdd, temp):
+        self.temp = temp
+
+    def shift_mv(self, magnitude):
+        if self.steps is None:
+            shift = magnitude * self.step_mv
+        else:
+            shift = sum(self.steps[:magnitude])
+        return shift * (1 + self.step_pct_per_c / 100 * (self.temp - PRODUCTION_TEMP))
 
     def threshold_mv(self, code, common_mode):
         sign, magnitude = divmod(code, 32)
-        shift = magnitude * self.step_mv * (1 if sign == self.sign_raises else -1)
-        return -self.offset_mv + shift + (0.6 - common_mode) * self.drift_mv_per_v
+        shift = self.shift_mv(magnitude) * (1 if sign == self.sign_raises else -1)
+        offset = self.offset_mv + self.offset_mv_per_c * (self.temp - PRODUCTION_TEMP)
+        return -offset + shift + (0.6 - common_mode) * self.drift_mv_per_v
 
     def ones(self, code, differential_mv, common_mode, count):
         threshold = self.threshold_mv(code, common_mode)
@@ -52,10 +77,16 @@ class StandIn(Comparator):
 @dataclasses.dataclass
 class TrimResult:
     code: int
+    searched_code: int
+    flip_points_mv: dict
+    saturated: bool
+
+
+@dataclasses.dataclass
+class HeldResult:
     offset_mv: float
     residual_mv: float
     flip_points_mv: tuple
-    saturated: bool
 
 
 def search(comparator, common_mode=COMMON_MODES[0]):
@@ -79,23 +110,23 @@ def search(comparator, common_mode=COMMON_MODES[0]):
     return sign * 32 + magnitude, magnitude == FULL_MAGNITUDE
 
 
-def flip_point(comparator, code, common_mode, half_width_mv, count=1, widenings=8):
+def flip_point(comparator, code, common_mode, centre_mv, half_width_mv, count=1, widenings=8):
     """Input at which the decisions turn from 0 to 1, by bisection to RESOLUTION_MV.
 
-    The bracket starts at +/- half_width_mv and doubles, at most widenings times, until the
-    comparator answers 0 at its low end and 1 at its high end.
+    The bracket starts at centre_mv +/- half_width_mv and doubles about its centre, at most
+    widenings times, until the comparator answers 0 at its low end and 1 at its high end.
     """
-    low, high = -half_width_mv, half_width_mv
-
     def high_at(differential_mv):
         return 2 * comparator.ones(code, differential_mv, common_mode, count) > count
 
+    half = half_width_mv
     for _ in range(widenings):
+        low, high = centre_mv - half, centre_mv + half
         if not high_at(low) and high_at(high):
             break
-        low, high = 2 * low, 2 * high
+        half *= 2
     else:
-        raise RuntimeError(f"no flip point of code {code} within +/-{high:.1f} mV")
+        raise RuntimeError(f"no flip point of code {code} within {centre_mv:+.1f} +/- {half:.1f} mV")
 
     while high - low > RESOLUTION_MV:
         middle = (low + high) / 2
@@ -106,14 +137,42 @@ def flip_point(comparator, code, common_mode, half_width_mv, count=1, widenings=
     return (low + high) / 2
 
 
-def trim(comparator, step_mv, offset_range_mv=20.0, count=1):
-    """Run the search, then measure the offset before trim and the residual after it.
+def production(comparator, step_mv=LARGEST_STEP_MV, common_mode=COMMON_MODES[0]):
+    """The search, then the nearer of the code found and the next one up.
 
-    The residual is the worse flip point at the two common modes of the conversion, and its
-    bisection starts at one trim step, since the search leaves at most one step behind.
+    The sign-only search stops at the largest code that does not flip the comparator, which
+    can leave a whole step. Zero input lies between the flip points of that code and the
+    next, so each is sought on its own side of zero and the one nearer zero is kept.
     """
-    code, saturated = search(comparator)
-    offset = -flip_point(comparator, 0, COMMON_MODES[0], offset_range_mv, count)
-    flips = tuple(flip_point(comparator, code, cm, step_mv, count) for cm in COMMON_MODES)
-    residual = max(abs(flip) for flip in flips)
-    return TrimResult(code, offset, residual, flips, saturated)
+    searched, saturated = search(comparator, common_mode)
+    sign, magnitude = divmod(searched, 32)
+    flips = {searched: flip_point(comparator, searched, common_mode, 0.0, 1.5 * step_mv)}
+    if magnitude < FULL_MAGNITUDE:
+        following = searched + 1
+        flips[following] = flip_point(comparator, following, common_mode, 0.0, 1.5 * step_mv)
+    code = min(flips, key=lambda candidate: abs(flips[candidate]))
+    return TrimResult(code, searched, flips, saturated)
+
+
+def offset_estimate_mv(result):
+    """Offset at zero trim as the production flip points imply, for the bracket of its search."""
+    sign, magnitude = divmod(result.searched_code, 32)
+    searched = result.flip_points_mv[result.searched_code]
+    following = result.flip_points_mv.get(result.searched_code + 1)
+    if following is None:
+        return -searched
+    return -(searched - magnitude * (following - searched))
+
+
+def hold(comparator, result, vdd, temp, step_mv=LARGEST_STEP_MV):
+    """The production code held at a supply and temperature: offset before trim and residual.
+
+    The residual is the worse flip point at the two common modes of the conversion. Both
+    searches start from what production learnt, since temperature moves them little.
+    """
+    comparator.conditions(vdd, temp)
+    production_flip = result.flip_points_mv[result.code]
+    flips = tuple(flip_point(comparator, result.code, cm, production_flip, step_mv) for cm in COMMON_MODES)
+    estimate = offset_estimate_mv(result)
+    offset = -flip_point(comparator, 0, COMMON_MODES[0], -estimate, 1.0 + 0.1 * abs(estimate))
+    return HeldResult(offset, max(abs(flip) for flip in flips), flips)

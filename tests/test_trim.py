@@ -18,26 +18,10 @@ def test_search_picks_the_code_of_a_known_comparator(offset_mv):
     assert not saturated
 
 
-@pytest.mark.parametrize("offset_mv", [11.57, -7.3])
-def test_residual_is_under_one_step(offset_mv):
-    comparator = trim.StandIn(offset_mv, step_mv=1.2, seed=5)
-    result = trim.trim(comparator, step_mv=1.2)
-    assert 0 <= result.residual_mv <= 1.2
-    assert result.offset_mv == pytest.approx(offset_mv, abs=0.05)
-    assert result.residual_mv == pytest.approx(abs(offset_mv) - (result.code % 32) * 1.2, abs=0.05)
-
-
 def test_step_twice_as_large_is_caught():
     comparator = trim.StandIn(11.57, step_mv=2 * 0.968, seed=3)
     code, _ = trim.search(comparator)
     assert code != expected_code(11.57, 0.968)
-
-
-def test_swapped_sign_is_caught():
-    comparator = trim.StandIn(11.57, step_mv=0.968, seed=3, sign_raises=1 - trim.RAISING_SIGN)
-    result = trim.trim(comparator, step_mv=0.968)
-    assert result.saturated
-    assert result.residual_mv > 30
 
 
 def test_tie_counts_as_a_flip():
@@ -51,26 +35,16 @@ def test_tie_counts_as_a_flip():
     assert code % 32 == 15
 
 
-def test_offset_beyond_range_ends_at_full_trim():
-    comparator = trim.StandIn(45.0, step_mv=1.0, seed=2)
-    result = trim.trim(comparator, step_mv=1.0)
-    assert result.code == trim.RAISING_SIGN * 32 + 31
-    assert result.saturated
-    assert result.residual_mv == pytest.approx(14.0, abs=0.05)
-
-
-def test_residual_takes_the_worse_common_mode():
-    comparator = trim.StandIn(5.1, step_mv=1.0, seed=4, drift_mv_per_v=-40.0)
-    result = trim.trim(comparator, step_mv=1.0)
-    at_600, at_573 = result.flip_points_mv
-    assert abs(at_573) > abs(at_600)
-    assert result.residual_mv == pytest.approx(abs(at_573), abs=1e-9)
-
-
 def test_noisy_search_is_repeatable_with_its_seed():
     first = trim.search(trim.StandIn(6.3, step_mv=1.0, noise_mv=0.4, seed=9))
     second = trim.search(trim.StandIn(6.3, step_mv=1.0, noise_mv=0.4, seed=9))
     assert first == second
+
+
+def test_flip_point_of_a_known_threshold():
+    comparator = trim.StandIn(3.0, step_mv=1.0)
+    assert trim.flip_point(comparator, 0, 0.6, 0.0, 1.0) == pytest.approx(-3.0, abs=trim.RESOLUTION_MV)
+    assert trim.flip_point(comparator, 32 + 5, 0.6, 0.0, 1.0) == pytest.approx(2.0, abs=trim.RESOLUTION_MV)
 
 
 def test_no_flip_point_fails():
@@ -79,33 +53,136 @@ def test_no_flip_point_fails():
             return count
 
     with pytest.raises(RuntimeError):
-        trim.flip_point(Stuck(), 0, 0.6, 1.0)
+        trim.flip_point(Stuck(), 0, 0.6, 0.0, 1.0)
 
+
+# nearer of the code found and the next one up
+
+def test_next_code_is_kept_where_it_is_nearer():
+    # 6.9 mV with 1 mV steps: code 6 leaves 0.9 mV and code 7 overshoots by 0.1 mV
+    comparator = trim.StandIn(6.9, step_mv=1.0, seed=2)
+    found = trim.production(comparator)
+    assert found.searched_code == trim.RAISING_SIGN * 32 + 6
+    assert found.code == trim.RAISING_SIGN * 32 + 7
+    assert found.flip_points_mv[found.code] == pytest.approx(0.1, abs=trim.RESOLUTION_MV)
+
+
+def test_code_found_is_kept_where_it_is_nearer():
+    comparator = trim.StandIn(-6.2, step_mv=1.0, seed=2)
+    found = trim.production(comparator)
+    assert found.code == found.searched_code == (1 - trim.RAISING_SIGN) * 32 + 6
+    assert abs(found.flip_points_mv[found.code]) == pytest.approx(0.2, abs=trim.RESOLUTION_MV)
+
+
+@pytest.mark.parametrize("offset_mv", [0.35, 0.65, 9.45, 9.55, -17.3, -17.7, 0.0])
+def test_production_leaves_at_most_half_a_step(offset_mv):
+    found = trim.production(trim.StandIn(offset_mv, step_mv=1.2, seed=5))
+    assert abs(found.flip_points_mv[found.code]) <= 0.6 + trim.RESOLUTION_MV
+
+
+def test_full_trim_has_no_next_code():
+    found = trim.production(trim.StandIn(45.0, step_mv=1.0, seed=2))
+    assert found.code == trim.RAISING_SIGN * 32 + 31
+    assert found.saturated
+    assert list(found.flip_points_mv) == [found.code]
+
+
+def test_swapped_sign_is_caught():
+    comparator = trim.StandIn(11.57, step_mv=0.968, seed=3, sign_raises=1 - trim.RAISING_SIGN)
+    found = trim.production(comparator)
+    held = trim.hold(comparator, found, 1.2, 27.0)
+    assert found.saturated
+    assert held.residual_mv > 30
+
+
+# the production code held at another supply and temperature
+
+def test_held_code_at_the_production_conditions_keeps_its_residual():
+    comparator = trim.StandIn(7.35, step_mv=1.1, seed=4)
+    found = trim.production(comparator)
+    held = trim.hold(comparator, found, 1.2, 27.0)
+    assert held.offset_mv == pytest.approx(7.35, abs=trim.RESOLUTION_MV)
+    assert held.residual_mv == pytest.approx(abs(found.flip_points_mv[found.code]), abs=trim.RESOLUTION_MV)
+
+
+def test_held_code_drifts_with_temperature():
+    # the offset grows 0.02 mV a degree: 1.16 mV more at 85 C, which the code set at 27 C keeps
+    comparator = trim.StandIn(7.0, step_mv=1.0, seed=4, offset_mv_per_c=0.02)
+    found = trim.production(comparator)
+    assert found.code % 32 == 7
+    held = trim.hold(comparator, found, 1.32, 85.0)
+    assert held.offset_mv == pytest.approx(8.16, abs=trim.RESOLUTION_MV)
+    assert held.residual_mv == pytest.approx(1.16, abs=trim.RESOLUTION_MV)
+    cold = trim.hold(comparator, found, 1.08, 0.0)
+    assert cold.residual_mv == pytest.approx(0.54, abs=trim.RESOLUTION_MV)
+
+
+def test_held_step_that_shrinks_with_temperature():
+    # a step 10 % weaker at 85 C leaves a tenth of the 9 mV it cancels
+    comparator = trim.StandIn(9.0, step_mv=1.0, seed=4, step_pct_per_c=-10 / 58)
+    found = trim.production(comparator)
+    held = trim.hold(comparator, found, 1.32, 85.0)
+    assert held.residual_mv == pytest.approx(0.9, abs=trim.RESOLUTION_MV)
+
+
+def test_residual_takes_the_worse_common_mode():
+    comparator = trim.StandIn(5.1, step_mv=1.0, seed=4, drift_mv_per_v=-40.0)
+    found = trim.production(comparator)
+    held = trim.hold(comparator, found, 1.2, 27.0)
+    at_600, at_573 = held.flip_points_mv
+    assert abs(at_573) > abs(at_600)
+    assert held.residual_mv == pytest.approx(abs(at_573), abs=1e-9)
+
+
+def test_residual_takes_the_worse_common_mode_either_way():
+    comparator = trim.StandIn(5.1, step_mv=1.0, seed=4, drift_mv_per_v=40.0)
+    found = trim.production(comparator)
+    held = trim.hold(comparator, found, 1.2, 27.0)
+    assert held.residual_mv == pytest.approx(max(abs(flip) for flip in held.flip_points_mv), abs=1e-9)
+    assert held.residual_mv == pytest.approx(abs(held.flip_points_mv[1]), abs=1e-9)
+
+
+def test_uneven_carry_step_is_seen():
+    # a 2.2 mV step from 15 to 16 leaves up to 1.1 mV even with the nearer code
+    steps = [1.0] * 15 + [2.2] + [1.0] * 15
+    comparator = trim.StandIn(16.1, step_mv=1.0, seed=4, steps=steps)
+    found = trim.production(comparator)
+    assert found.code % 32 == 15
+    assert abs(found.flip_points_mv[found.code]) == pytest.approx(1.1, abs=trim.RESOLUTION_MV)
+
+
+# the ngspice answer
 
 @pytest.mark.parametrize(
     "lines",
     [
         [],
-        ["decision1 = 1.2\n"],
-        ["decision1 = 1.2\n", "decision2 = 1.2.3\n"],
-        ["Error: measure decision2 failed\n", "decision1 = 1.2\n", "decision2 = 0\n"],
+        ["v(dec)[last] = 1.2.3\n"],
+        ["other = 1.2\n"],
+        ["Error: no such vector\n", "v(dec)[last] = 1.2\n"],
+        ["doAnalyses: TRAN:  Timestep too small\n", "v(dec)[last] = 1.2\n"],
     ],
 )
 def test_missing_or_garbled_ngspice_answer_fails(lines):
     with pytest.raises(RuntimeError):
-        spice.parse_measures(lines, ["decision1", "decision2"])
+        spice.parse_value(lines, "v(dec)[last]")
 
 
 def test_ngspice_answer_is_read():
-    lines = ["ngspice 4 -> meas tran decision1 find v(dec) at=12.5n\n", "decision1 = 1.080000e+00\n", "decision2 = 2.1e-05\n"]
-    assert spice.parse_measures(lines, ["decision1", "decision2"]) == [1.08, 2.1e-05]
+    lines = ["ngspice 4 -> print v(dec)[last]\n", "v(dec)[last] = 1.080000e+00\n"]
+    assert spice.parse_value(lines, "v(dec)[last]") == 1.08
+
+
+def test_mended_operating_point_is_no_failure():
+    lines = ["Warning: Dynamic gmin stepping failed\n", "Note: Source stepping completed\n", "v(dec)[last] = 2.1e-05\n"]
+    assert spice.parse_value(lines, "v(dec)[last]") == 2.1e-05
+
+
+def test_decisions_are_read_after_each_falling_edge():
+    assert spice.read_time(0) == pytest.approx(6.45)
+    assert spice.read_time(3) - spice.read_time(2) == pytest.approx(spice.BIT_PERIOD_NS)
 
 
 def test_dead_ngspice_fails_clearly(tmp_path):
     with pytest.raises(RuntimeError, match="ngspice ended"):
-        spice.Ngspice(tmp_path, "header.spice", "cells.spice", 1.2, command=("false",))
-
-
-def test_mended_operating_point_is_no_failure():
-    lines = ["Warning: Dynamic gmin stepping failed\n", "Note: Source stepping completed\n", "decision1 = 1.2\n"]
-    assert spice.parse_measures(lines, ["decision1"]) == [1.2]
+        spice.Ngspice(tmp_path, "header.spice", "cells.spice", 1.2, 27.0, command=("false",))
