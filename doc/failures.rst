@@ -56,3 +56,36 @@ the samplers' boost capacitors are still empty, because they charge only in the 
 switches' gates reach about 0.8 V and the top plates do not follow the inputs. The converter
 benches now run one conversion at zero input before the sixteen that they read, and the datasheet
 must state that the first conversion after power-up is invalid.
+
+Generator cells overwritten in the comparator layout
+----------------------------------------------------
+
+Magic's device generator names each cell it draws by a short hash of its parameters. A later device
+whose hash collided was drawn into the tail foot's cell, and the kit's DRC then reported Gat.f,
+Act.c and Cnt.e faults on the foot. layout/comparator.tcl now renames each generated cell to
+comparator_<device> as soon as it is drawn.
+
+Generator vias on narrow fingers
+--------------------------------
+
+With the generator's default contacts and vias on every terminal, single fingers of 0.15 and
+0.3 um failed M1.b, M2.b, V1.b, M1.d and M2.d. The generator places no legal via on a finger under
+0.58 um. The layout asks for no vias and one gate contact (viasrc 0, viadrn 0, viagate 0, botc 0)
+and reaches source and drain on Metal1. Gates under 0.3 um wide get separate contacts joined on
+Metal2, because the generator's own gate strap comes within 0.095 um of the contacts (M1.b).
+
+Via and wire ends in the comparator layout
+------------------------------------------
+
+Magic's 0.2 um Via1 left 5 nm of Metal1 enclosure (V1.c, V1.c1), so each Via1 gets a
+0.22 x 0.3 um Metal1 pad. Square pads on the upper metals made notches at 0.5 um pitch (M2.b to
+M4.b) and were dropped, since the wire end caps suffice there. Metal1 stubs that reached past a
+contact centre came within 0.166 um of a gate contact (M1.b) and now start flush with the contact.
+Resistor heads with Metal2 alone fell below 0.144 um2 (M2.d) and got 0.5 um stubs. Metal3 risers
+under 0.72 um failed M3.d and are now at least that long.
+
+Resistors without EXTBlock
+--------------------------
+
+Magic writes rppd without the EXTBlock layer, so LVS saw no resistor in the divider. layout/extblock.py
+adds EXTBlock over the resistor poly, grown by 0.18 um, to the GDS that make layout writes.

@@ -1,100 +1,101 @@
 # transistors: name, kind, finger width and length in um, fingers, drain, gate, source
 # Split devices (input_p_a to _d, trim_p4_a and _b) are parallel parts of one schematic device.
 set devices {
-    bias_diode     nmos 1    0.5  1  bias       bias       vss
+    bias_diode     nmos 2    0.5  1  bias       bias       vss
     tail           nmos 2    0.5  28 tail       bias       foot
-    foot           nmos 2    0.13 7  foot       clk        vss
+    foot           nmos 1    0.13 7  foot       clk        vss
     trim_tail      nmos 2    0.5  12 trim_tail  bias       trim_foot
-    trim_foot      nmos 2    0.13 3  trim_foot  clk        vss
-    input_p_a      nmos 0.3  0.3  18 dip        inp        tail
-    input_p_b      nmos 0.3  0.3  18 dip        inp        tail
-    input_p_c      nmos 0.3  0.3  18 dip        inp        tail
-    input_p_d      nmos 0.3  0.3  18 dip        inp        tail
-    input_n_a      nmos 0.3  0.3  18 din        inn        tail
-    input_n_b      nmos 0.3  0.3  18 din        inn        tail
-    input_n_c      nmos 0.3  0.3  18 din        inn        tail
-    input_n_d      nmos 0.3  0.3  18 din        inn        tail
-    trim_p0        nmos 0.6  0.6  1  dip        gate_p0    trim_tail
-    trim_n0        nmos 0.6  0.6  1  din        gate_n0    trim_tail
-    trim_p1_a      nmos 0.6  0.6  1  dip        gate_p1    trim_tail
-    trim_p1_b      nmos 0.6  0.6  1  dip        gate_p1    trim_tail
-    trim_n1_a      nmos 0.6  0.6  1  din        gate_n1    trim_tail
-    trim_n1_b      nmos 0.6  0.6  1  din        gate_n1    trim_tail
-    trim_p2_a      nmos 0.6  0.6  2  dip        gate_p2    trim_tail
-    trim_p2_b      nmos 0.6  0.6  2  dip        gate_p2    trim_tail
-    trim_n2_a      nmos 0.6  0.6  2  din        gate_n2    trim_tail
-    trim_n2_b      nmos 0.6  0.6  2  din        gate_n2    trim_tail
-    trim_p3_a      nmos 0.6  0.6  4  dip        gate_p3    trim_tail
-    trim_p3_b      nmos 0.6  0.6  4  dip        gate_p3    trim_tail
-    trim_n3_a      nmos 0.6  0.6  4  din        gate_n3    trim_tail
-    trim_n3_b      nmos 0.6  0.6  4  din        gate_n3    trim_tail
-    trim_p4_a      nmos 0.6  0.6  8  dip        gate_p4    trim_tail
-    trim_p4_b      nmos 0.6  0.6  8  dip        gate_p4    trim_tail
-    trim_n4_a      nmos 0.6  0.6  8  din        gate_n4    trim_tail
-    trim_n4_b      nmos 0.6  0.6  8  din        gate_n4    trim_tail
-    pair_dummy_1   nmos 0.3  0.3  2  vss        vss        vss
-    pair_dummy_2   nmos 0.3  0.3  2  vss        vss        vss
-    pair_dummy_3   nmos 0.3  0.3  2  vss        vss        vss
-    pair_dummy_4   nmos 0.3  0.3  2  vss        vss        vss
-    trim_dummy_1   nmos 0.6  0.6  1  vss        vss        vss
-    trim_dummy_2   nmos 0.6  0.6  1  vss        vss        vss
-    trim_dummy_3   nmos 0.6  0.6  1  vss        vss        vss
-    trim_dummy_4   nmos 0.6  0.6  1  vss        vss        vss
-    release_p      nmos 1    0.13 1  outp       dip        vss
-    latch_np       nmos 1    0.13 1  outp       outn       vss
-    latch_nn       nmos 1    0.13 1  outn       outp       vss
-    release_n      nmos 1    0.13 1  outn       din        vss
-    set_np         nmos 0.5  0.13 1  hold_bar   outp       vss
+    trim_foot      nmos 1    0.13 3  trim_foot  clk        vss
+    input_p_a      nmos 0.15 0.3  18 dip        inp        tail
+    input_p_b      nmos 0.15 0.3  18 dip        inp        tail
+    input_p_c      nmos 0.15 0.3  18 dip        inp        tail
+    input_p_d      nmos 0.15 0.3  18 dip        inp        tail
+    input_n_a      nmos 0.15 0.3  18 din        inn        tail
+    input_n_b      nmos 0.15 0.3  18 din        inn        tail
+    input_n_c      nmos 0.15 0.3  18 din        inn        tail
+    input_n_d      nmos 0.15 0.3  18 din        inn        tail
+    trim_p0        nmos 0.42 0.84 1  dip        gate_p0    trim_tail
+    trim_n0        nmos 0.42 0.84 1  din        gate_n0    trim_tail
+    trim_p1_a      nmos 0.42 0.84 1  dip        gate_p1    trim_tail
+    trim_p1_b      nmos 0.42 0.84 1  dip        gate_p1    trim_tail
+    trim_n1_a      nmos 0.42 0.84 1  din        gate_n1    trim_tail
+    trim_n1_b      nmos 0.42 0.84 1  din        gate_n1    trim_tail
+    trim_p2_a      nmos 0.42 0.84 2  dip        gate_p2    trim_tail
+    trim_p2_b      nmos 0.42 0.84 2  dip        gate_p2    trim_tail
+    trim_n2_a      nmos 0.42 0.84 2  din        gate_n2    trim_tail
+    trim_n2_b      nmos 0.42 0.84 2  din        gate_n2    trim_tail
+    trim_p3_a      nmos 0.42 0.84 4  dip        gate_p3    trim_tail
+    trim_p3_b      nmos 0.42 0.84 4  dip        gate_p3    trim_tail
+    trim_n3_a      nmos 0.42 0.84 4  din        gate_n3    trim_tail
+    trim_n3_b      nmos 0.42 0.84 4  din        gate_n3    trim_tail
+    trim_p4_a      nmos 0.42 0.84 8  dip        gate_p4    trim_tail
+    trim_p4_b      nmos 0.42 0.84 8  dip        gate_p4    trim_tail
+    trim_n4_a      nmos 0.42 0.84 8  din        gate_n4    trim_tail
+    trim_n4_b      nmos 0.42 0.84 8  din        gate_n4    trim_tail
+    pair_dummy_1   nmos 0.15 0.3  2  vss        vss        vss
+    pair_dummy_2   nmos 0.15 0.3  2  vss        vss        vss
+    pair_dummy_3   nmos 0.15 0.3  2  vss        vss        vss
+    pair_dummy_4   nmos 0.15 0.3  2  vss        vss        vss
+    trim_dummy_1   nmos 0.42 0.84 1  vss        vss        vss
+    trim_dummy_2   nmos 0.42 0.84 1  vss        vss        vss
+    trim_dummy_3   nmos 0.42 0.84 1  vss        vss        vss
+    trim_dummy_4   nmos 0.42 0.84 1  vss        vss        vss
+    release_p      nmos 2    0.26 2  outp       dip        vss
+    latch_np       nmos 2    0.13 1  outp       outn       vss
+    latch_nn       nmos 2    0.13 1  outn       outp       vss
+    release_n      nmos 2    0.26 2  outn       din        vss
+    set_np         nmos 1    0.13 1  hold_bar   outp       vss
     set_nq         nmos 0.5  0.13 1  hold_bar   hold       vss
-    reset_nn       nmos 0.5  0.13 1  hold       outn       vss
+    reset_nn       nmos 1    0.13 1  hold       outn       vss
     reset_nq       nmos 0.5  0.13 1  hold       hold_bar   vss
     dec_n          nmos 0.74 0.13 1  dec        hold_bar   vss
-    precharge_p    pmos 1    0.13 2  dip        clk        vdd
-    drive_p        pmos 2    0.13 2  latch_p    dip        vdd
-    latch_pp       pmos 2    0.13 1  outp       outn       latch_p
-    latch_pn       pmos 2    0.13 1  outn       outp       latch_n
-    drive_n        pmos 2    0.13 2  latch_n    din        vdd
-    precharge_n    pmos 1    0.13 2  din        clk        vdd
-    set_pp         pmos 1    0.13 1  set_mid    outp       vdd
-    set_pq         pmos 1    0.13 1  hold_bar   hold       set_mid
-    reset_pn       pmos 1    0.13 1  reset_mid  outn       vdd
-    reset_pq       pmos 1    0.13 1  hold       hold_bar   reset_mid
+    precharge_p    pmos 1    0.13 1  dip        clk        vdd
+    drive_p        pmos 2    0.13 4  latch_p    dip        vdd
+    latch_pp       pmos 2    0.13 2  outp       outn       latch_p
+    latch_pn       pmos 2    0.13 2  outn       outp       latch_n
+    drive_n        pmos 2    0.13 4  latch_n    din        vdd
+    precharge_n    pmos 1    0.13 1  din        clk        vdd
+    set_pp         pmos 2    0.13 1  set_mid    outp       vdd
+    set_pq         pmos 2    0.13 1  hold_bar   hold       set_mid
+    reset_pn       pmos 2    0.13 1  reset_mid  outn       vdd
+    reset_pq       pmos 2    0.13 1  hold       hold_bar   reset_mid
     dec_p          pmos 1.12 0.13 1  dec        hold_bar   vdd
     bias_decouple  pmos 5    4    2  vdd        bias       vdd
     sign_n         nmos 0.3  0.13 1  sign_bar   trim5      vss
-    swap_p_low_n   nmos 0.3  0.13 1  shift_p    trim5      level_low
-    swap_p_high_n  nmos 0.3  0.13 1  shift_p    sign_bar   level_high
-    swap_n_high_n  nmos 0.3  0.13 1  shift_n    trim5      level_high
-    swap_n_low_n   nmos 0.3  0.13 1  shift_n    sign_bar   level_low
+    swap_p_low_n   nmos 1    0.13 8  shift_p    trim5      level_low
+    swap_p_high_n  nmos 1    0.13 8  shift_p    sign_bar   level_high
+    swap_n_high_n  nmos 1    0.13 8  shift_n    trim5      level_high
+    swap_n_low_n   nmos 1    0.13 8  shift_n    sign_bar   level_low
     sign_p         pmos 0.6  0.13 1  sign_bar   trim5      vdd
-    swap_p_low_p   pmos 0.3  0.13 1  shift_p    sign_bar   level_low
-    swap_p_high_p  pmos 0.3  0.13 1  shift_p    trim5      level_high
-    swap_n_high_p  pmos 0.3  0.13 1  shift_n    sign_bar   level_high
-    swap_n_low_p   pmos 0.3  0.13 1  shift_n    trim5      level_low
+    swap_p_low_p   pmos 1    0.13 8  shift_p    sign_bar   level_low
+    swap_p_high_p  pmos 1    0.13 8  shift_p    trim5      level_high
+    swap_n_high_p  pmos 1    0.13 8  shift_n    sign_bar   level_high
+    swap_n_low_p   pmos 1    0.13 8  shift_n    trim5      level_low
 }
 
 # segment gates, the same five times
-foreach bit {0 1 2 3 4} {
+# with 1 um fingers, one for segments 0 to 2, two for segment 3 and four for segment 4
+foreach {bit gates} {0 1 1 1 2 1 3 2 4 4} {
     lappend devices \
-        bit${bit}_n     nmos 0.3 0.13 1 bit${bit}_bar trim$bit vss \
-        hold_p${bit}_n  nmos 0.3 0.13 1 gate_p$bit bit${bit}_bar level_middle \
-        shift_p${bit}_n nmos 0.3 0.13 1 gate_p$bit trim$bit shift_p \
-        hold_n${bit}_n  nmos 0.3 0.13 1 gate_n$bit bit${bit}_bar level_middle \
-        shift_n${bit}_n nmos 0.3 0.13 1 gate_n$bit trim$bit shift_n \
-        bit${bit}_p     pmos 0.6 0.13 1 bit${bit}_bar trim$bit vdd \
-        hold_p${bit}_p  pmos 0.3 0.13 1 gate_p$bit trim$bit level_middle \
-        shift_p${bit}_p pmos 0.3 0.13 1 gate_p$bit bit${bit}_bar shift_p \
-        hold_n${bit}_p  pmos 0.3 0.13 1 gate_n$bit trim$bit level_middle \
-        shift_n${bit}_p pmos 0.3 0.13 1 gate_n$bit bit${bit}_bar shift_n
+        bit${bit}_n     nmos 0.3 0.13 1      bit${bit}_bar trim$bit vss \
+        hold_p${bit}_n  nmos 1   0.13 $gates gate_p$bit bit${bit}_bar level_middle \
+        shift_p${bit}_n nmos 1   0.13 $gates gate_p$bit trim$bit shift_p \
+        hold_n${bit}_n  nmos 1   0.13 $gates gate_n$bit bit${bit}_bar level_middle \
+        shift_n${bit}_n nmos 1   0.13 $gates gate_n$bit trim$bit shift_n \
+        bit${bit}_p     pmos 0.6 0.13 1      bit${bit}_bar trim$bit vdd \
+        hold_p${bit}_p  pmos 1   0.13 $gates gate_p$bit trim$bit level_middle \
+        shift_p${bit}_p pmos 1   0.13 $gates gate_p$bit bit${bit}_bar shift_p \
+        hold_n${bit}_p  pmos 1   0.13 $gates gate_n$bit trim$bit level_middle \
+        shift_n${bit}_p pmos 1   0.13 $gates gate_n$bit bit${bit}_bar shift_n
 }
 
 # rppd resistors: name, length in um, bars in series, ends
 set resistors {
     bias_resistor  320   16 vdd          bias
-    level_top      170.2 10 vref         level_high
-    level_upper    24.3  2  level_high   level_middle
-    level_lower    24.3  2  level_middle level_low
-    level_bottom   364.9 20 level_low    vss
+    level_top      168.4 10 vref         level_high
+    level_upper    25.68 2  level_high   level_middle
+    level_lower    25.68 2  level_middle level_low
+    level_bottom   363.0 20 level_low    vss
 }
 
 # Rows from the bottom, each from the left. The input pair is a two-row common centroid, and the trim
