@@ -48,19 +48,23 @@ tt: setup rtl
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-check: setup rtl syn test logic
-	signoff run -j $(JOBS) $(CONFIG)
-	@echo "open items (signoff/pending):"
-	@cat signoff/pending
+check: setup rtl syn test logic extract
+	status=0; \
+	signoff run -j $(JOBS) signoff/comparator.toml || status=1; \
+	signoff run -j $(JOBS) $(CONFIG) || status=1; \
+	echo "open items (signoff/pending):"; \
+	cat signoff/pending; \
+	exit $$status
 
-corners: setup rtl syn
+corners: setup rtl syn extract
 	signoff sim -j $(JOBS) $(CONFIG) convert dc16 gates decision trim_range trim --corner tt_1v20_27c,ss_1v08_0c,ff_1v32_85c
 
-mismatch: setup rtl
-	signoff sim -j $(JOBS) $(CONFIG) dc16 --samples $(SEEDS)
+# trim, trim_range and decision with SEEDS mismatch draws at every corner, outside CI
+mismatch: setup extract
+	signoff sim -j $(JOBS) --out build/mismatch mismatch/mismatch.toml trim trim_range decision --samples $(SEEDS)
 
 # signoff sim draws at least two samples, so SEED picks a pair of mismatch draws
-trim: setup
+trim: setup extract
 	signoff sim -j 2 $(CONFIG) trim --corner $(CORNER) --samples 2 --seed $(SEED)
 
 # comparator and trim pair, drawn from the kit's device generators
@@ -73,10 +77,17 @@ build/layout/comparator.gds: layout/comparator.tcl layout/extblock.py
 	@test -s $@ || (cat build/layout/magic.log; exit 1)
 	$(PYTHON) layout/extblock.py $@
 
+# Magic lists every finger as a transistor of its own, so the extraction is merged back into
+# multi-finger devices for the benches.
 extract: layout
-	signoff extract signoff/comparator.toml
+	signoff extract layout/extract.toml
+	$(PYTHON) layout/merge_fingers.py build/extracted/comparator.spice build/extracted/comparator_merged.spice
 
-crossings model:
+# each block's shortest bench at the crossings of the process, supply, temperature and passive corners, outside CI
+crossings: setup rtl extract
+	signoff sim -j $(JOBS) --out build/crossings crossings/crossings.toml sampler_stress dac_step decision convert --corner ss_1v32_0c,ss_1v08_85c,ff_1v08_85c,ff_1v32_0c,ff_wcs_1v20_27c,ss_bcs_1v20_27c
+
+model:
 	@echo "make $@ is not built yet; it is listed in signoff/pending"; exit 1
 
 clean:

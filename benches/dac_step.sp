@@ -73,7 +73,7 @@ xcomparator_load top vss cparasitic c=20f
 
 .control
 save v(top) v(vin_source) v(clks) v(in_a256) v(in_b256) v(a256) v(b256) v(vref) v(vdd_bench) i(vsampler) i(vdrivers)
-tran 10p 128n 0 20p
+tran 10p 200n 0 20p
 let lsb = 0.9/512
 let supply = v(vdd_bench)[0]
 let half = supply/2
@@ -109,7 +109,9 @@ let window_down = (down_settled - down_edge)*1e9
 let cp = 100*(128*0.9/(513*(up_final - up_before)) - 1)
 
 * power over one 100 ns conversion
-meas tran sampler_current avg i(vsampler) from=20n to=120n
+* The boost capacitor is empty at power-up and charges in the first hold, so the sampler's power is
+* taken over the second conversion, which starts with the full-scale step.
+meas tran sampler_current avg i(vsampler) from=100n to=200n
 meas tran drivers_current avg i(vdrivers) from=20n to=120n
 let sampler_power = -sampler_current*supply*1e6
 let drivers_power = -drivers_current*supply*1e6

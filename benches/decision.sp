@@ -5,6 +5,8 @@ decision time of the comparator at 1 mV
 * supplies
 vdd vdd 0 {vdd}
 vbench bench 0 {vdd}
+vreference reference_source 0 {vref}
+xreference reference_source vref 0 rppd w=4u l=0.5u
 
 * clock at the converter's bit rate
 vclock_source clock_source 0 pulse(0 {vdd} 3.125n 100p 100p 3.025n 6.25n)
@@ -36,7 +38,7 @@ xsource_resistor_n source_n inn 0 rppd w=2e-6 l=0.5e-6
 xtop_plate_p inp 0 cap_cmim w=46e-6 l=46e-6
 xtop_plate_n inn 0 cap_cmim w=46e-6 l=46e-6
 
-xcomparator inp inn clk trim5 trim4 trim3 trim2 trim1 trim0 dec vdd 0 comparator
+xcomparator inp inn clk trim5 trim4 trim3 trim2 trim1 trim0 dec vref vdd 0 comparator
 xcapture q q_bar capture_clock dec bench bench 0 sg13g2_dfrbp_1
 
 .options method=gear reltol=1e-4

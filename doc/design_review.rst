@@ -3,8 +3,8 @@ Design review
 
 The plan was reviewed before design work by reading the specification and the plan; nothing was
 simulated in the review. A second reading of the plan added three cases, listed after the first
-twelve. Each finding below names the failing case, its severity, the fix now in the design, and the
-test or run that covers it. Runs marked *later* belong to the model, the layout or the logic flow,
+twelve, and a review of the revised trim pair added five more (16 to 20). Each finding below names the failing case, its severity, the fix now in the design, and the
+test or run that covers it. Runs marked *later* belong to the model or the logic flow,
 which are not built yet and are listed in signoff/pending.
 
 .. list-table::
@@ -85,16 +85,20 @@ which are not built yet and are listed in signoff/pending.
    * - 12
      - The specification asks for an own script measuring LU.b and the wide-metal spacing.
      - minor
-     - None: both rules are in the kit's deck that sign-off runs. The item stays in
-       signoff/pending.
-     - the layout's drc check (later).
+     - layout/latchup.py measures the farthest point of every N+ active in PWell from a
+       pSD-PWell tie on the drawn comparator and holds it to 20 um, because the kit's LU.b asks
+       it of only one part of each shape. The wide-metal rules are in the kit's deck as the
+       specification states them, so they are not written again.
+     - latchup row in signoff/comparator.toml, tests/test_latchup.py, and the drc check.
    * - 13
-     - A code set at 27 C and held drifts with temperature, because the trim shift follows
-       n kT/q, and the residual row searches again at each corner.
+     - A code set at 27 C and held drifts with temperature, because the first cut's trim shift
+       follows n kT/q, and the residual row searched again at each corner.
      - serious
-     - Not built. The bias would have to hold I/gm over temperature, and a bench must hold the
-       27 C code at 0 and 85 C. Listed in signoff/pending as trim_held_code.
-     - later.
+     - The trim is an auxiliary pair whose shift is a fixed level difference from a divider on
+       VREF times a ratio of like devices. The trim bench searches once at 1.2 V and 27 C and
+       holds that code at the corner's supply and temperature.
+     - trim bench (residual_offset with the held code, 20 seeds at every corner), and
+       tests/test_trim.py (a held code whose offset or step drifts with temperature).
    * - 14
      - At the slow corner the RTL controller has no cell delay, so the DAC gets time that the
        kit-cell controller does not leave it.
@@ -107,3 +111,41 @@ which are not built yet and are listed in signoff/pending.
      - serious
      - Each magnitude bit adds a half-size unit on one side and turns off one on the other.
      - trim_range (span and largest step), trim bench.
+   * - 16
+     - The second stage's offset reaches the input divided by the first stage's gain, which falls
+       with temperature, so a held code drifts by 0.3 to 0.7 mV.
+     - serious
+     - Larger drive, latch and release devices, paid from the decision-time margin.
+       benches/comparator_stage2.sp measured 0.35 to 0.39 mV rms (schematic, typical) against
+       0.45 mV.
+     - residual_offset with the held code, comparator_stage2.
+   * - 17
+     - Separate tails turn the 27 mV fall of the common mode into a trim error, because only the
+       input pair's tail sees it.
+     - serious
+     - The input tail runs at half the first cut's current density for saturation margin. The
+       tail current still changes 3.0 % at ss_1v08_0c (comparator_tail, schematic) against the
+       1.5 % target, which is not met.
+     - residual_offset at 0.600 and 0.573 V, trim_range (full-trim shift at both common modes).
+   * - 18
+     - The auxiliary pair's noise can cost the SNDR row where dV is small and the pair is wide.
+     - serious
+     - dV is 130 mV, so the auxiliary pair is 31 units against the input pair's 72. The .noise
+       estimate gave 0.18 to 0.22 mV rms over the corners (comparator_noise, schematic).
+     - sndr (model, not built yet).
+   * - 19
+     - A second search for the held code would double the trim bench's CPU time.
+     - serious
+     - One search a run, at production conditions. The bench's transient runs on between
+       decisions and is reset only for a new code or new conditions.
+     - the measured CPU of the trim bench.
+   * - 20
+     - Unit mismatch makes the carry steps uneven, so a step above 1.5 mV is likely over 20
+       seeds.
+     - serious
+     - Units of 0.3 x 0.6 um, four times an input finger's area at its W/L, and the procedure
+       keeps the nearer of the code found and the next one up, which holds the residual near
+       half a step.
+     - residual_offset over 20 seeds, trim_range under make mismatch, tests/test_trim.py
+       (nearer code both ways, an uneven carry step).
+

@@ -1,8 +1,8 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first cut was built, with its cause and the fix made. The
-runs named are schematic simulations.
+Each entry is a failure met while the converter was built and drawn, with its cause and the fix
+made. The runs named are schematic simulations unless an entry says extracted.
 
 Driver chain too slow at the slow corner
 ----------------------------------------
@@ -16,11 +16,39 @@ and 0.53 ns down, and the 256 window step settled to 1/4 LSB in 1.43 ns.
 Sampling switch above the supply at track start
 -----------------------------------------------
 
-With a full-scale step at the start of a track phase the boosted gate follows the input before the
-top plate does, so the switch's gate to top-plate voltage and the gate to drain voltage of the
-boost device reach 1.40 V for 0.1 to 0.4 ns at ff_1v32_85c, where the supply is 1.32 V. Widening
-the holding device from 0.5 to 1 um did not help. No fix is made yet, and the case is listed in
-signoff/pending.
+With a full-scale step at the start of a track phase the boosted gate followed the input before
+the top plate did, so the switch's gate to top-plate voltage reached 1.40 V for 0.1 to 0.4 ns at
+ff_1v32_85c, where the supply is 1.32 V. Widening the holding device from 0.5 to 1 um did not help.
+The lift device is now 0.3 um in place of 2 um, so the gate rises over 0.5 to 1 ns and the top
+plate follows it. benches/sampler_stress.sp, which takes the worst gate-to-source or gate-to-drain
+voltage that lasts 0.2 ns, read 1.3701 V before and 1.3235 V after at ff_1v32_85c (schematic).
+The switch itself now stays below the supply at every corner. The remaining excess is on the
+lift device at track start, where the switch gate dips 0.07 to 0.09 V below vss as the discharge
+device turns off, and at ss_1v32_0c on the boost bottom's discharge device (1.3387 V). The row
+stays unmet and listed in signoff/pending.
+
+Boost bottom below vss at track start
+-------------------------------------
+
+At the crossing ss_1v32_0c the boost bottom was released one inverter after the clock and floated
+while the gate drew charge, and went 0.15 V below vss, so the kick device saw 1.43 V. An RC delay
+stage now holds the bottom about 0.3 ns longer, until the follower conducts, and the bottom
+discharge device is 1 um in place of 2 um, which halves its charge injection.
+
+Converter operating point with a weak lift device
+-------------------------------------------------
+
+With the 0.3 um lift device and a 0.5 um release device the sampler had a second DC state in
+track, with the gate unboosted and the boost bottom floating, and the whole converter's operating
+point went to NaN at ff_1v32_0c and ss_bcs_1v20_27c in the first make crossings run. The release
+device is now 0.15/0.5 um, and the operating point converges at all nine corners.
+
+Sampler power counted the power-up charge
+-----------------------------------------
+
+benches/dac_step.sp took the sampler's power over 20 to 120 ns, which includes the first charge of
+the empty boost capacitor, and read 4.34 uW at ff_1v32_85c for a sampler whose steady power is
+2.3 uW. It now runs 200 ns and takes the power over the second conversion.
 
 Co-simulation time reversal
 ---------------------------
@@ -89,3 +117,68 @@ Resistors without EXTBlock
 
 Magic writes rppd without the EXTBlock layer, so LVS saw no resistor in the divider. layout/extblock.py
 adds EXTBlock over the resistor poly, grown by 0.18 um, to the GDS that make layout writes.
+
+Systematic offset of the first extracted comparator
+---------------------------------------------------
+
+The first extraction of the drawn comparator carried 229 fF of wiring on dip and 182 fF on din,
+because every net ran on a track the width of each row to a spine right of the rows. The bench of
+layout/merge_fingers.py's netlist put the flip point at +8.7 mV (typical, no mismatch), so every
+decision at 1 mV went the same way. The spines of signal nets now run over the rows, near the
+middle of their pins, the nets of the two sides take tracks and spines in mirrored order with two
+empty tracks beside them, and both nets of a pair get tracks of one length in every row. That
+left 1 to 4 fF between dip and din, which a short Metal4 stub on dip (balance in
+layout/comparator.tcl) evens out. The flip point of the extracted block is now within 0.1 mV of
+zero at typical.
+
+Extraction lists every finger
+-----------------------------
+
+Magic's extraction lists each finger of a generator device as a transistor of its own, 683 in
+place of the schematic's 98, and the extracted comparator simulated three times slower than the
+schematic, which put the trim bench far over its CPU budget. make extract now merges parallel
+fingers back into multi-finger devices (layout/merge_fingers.py) and the sign-off configurations
+simulate that netlist, with every extracted capacitor kept.
+
+Decision time of the extracted comparator at the slow corner
+------------------------------------------------------------
+
+The schematic decided in 1.41 ns at ss_1v08_0c, but the extracted block, with about 100 fF of
+wiring on dip and din, 25 fF on each latch output and 97 fF on the tail, took longer than the
+3.1 ns high phase. Three changes were made, each measured with benches/decision.sp on the
+extracted netlist:
+
+1. Mirrored wiring and the balance stub (above): typical 2.28 ns, ss_1v08_0c over 3.1 ns.
+2. Twice the first stage's current (tail 56 fingers, trim tail 24, foot and precharge doubled):
+   typical 1.77 ns, ss_1v08_0c 2.49 to 3.12 ns over the four cases, ff_1v32_85c 1.22 ns.
+3. Latch devices twice as wide: typical 1.72 ns, ss_1v08_0c 2.39 to 3.03 ns, ff_1v32_85c 1.19 ns.
+
+The row stays unmet at ss_1v08_0c with 3.03 ns as its best figure. The wiring of the drawn block is
+the cause. A layout that keeps the second stage beside the input pair and the first-stage nodes
+short, as a hand layout would, is the next step.
+
+Trim pair started late
+----------------------
+
+With trim units of 0.42 x 0.84 um the trim tail node floated about 0.42 V up in reset and carried
+about eight times the input pair's gate capacitance for each unit of current, so the trim pair
+joined the decision late. trim_range measured a span of 19.2 to 19.9 mV (schematic) against about
+31 mV from a DC calculation. The units are now 0.3 x 0.6 um with dV = 130 mV, and the span came to
+33.5 to 35.8 mV over the three corners (schematic, before the tails were doubled).
+
+Trim steps not binary
+---------------------
+
+Segments 0 to 2 first shared one size of 1 um transmission gate while their gate load grew
+fourfold, and the segment gates were kicked by the trim tail's swing (0.41 to 1.11 V with 0.3 um
+gates). The first step came out at 2.13 mV against a 1.06 mV mean at ss_1v08_0c (schematic). The
+gates now have one 1 um finger for each unit they hold, and the first step fell to 1.67 mV. The
+compression of the shared trim tail remains, so the largest step stays above the 1.3 mV design
+target.
+
+Switched tail a segment
+-----------------------
+
+A switched tail for each segment, which would take the noise of unused segments away, made the
+large segments much weaker: 1.31 mV a unit for segment 0 and 0.49 mV a unit for segment 4 at
+ss_1v08_0c (schematic). The trim pair has one shared clocked tail instead.

@@ -2,10 +2,10 @@
 # Split devices (input_p_a to _d, trim_p4_a and _b) are parallel parts of one schematic device.
 set devices {
     bias_diode     nmos 2    0.5  1  bias       bias       vss
-    tail           nmos 2    0.5  28 tail       bias       foot
-    foot           nmos 1    0.13 7  foot       clk        vss
-    trim_tail      nmos 2    0.5  12 trim_tail  bias       trim_foot
-    trim_foot      nmos 1    0.13 3  trim_foot  clk        vss
+    tail           nmos 2    0.5  56 tail       bias       foot
+    foot           nmos 1    0.13 14 foot       clk        vss
+    trim_tail      nmos 2    0.5  24 trim_tail  bias       trim_foot
+    trim_foot      nmos 1    0.13 6  trim_foot  clk        vss
     input_p_a      nmos 0.15 0.3  18 dip        inp        tail
     input_p_b      nmos 0.15 0.3  18 dip        inp        tail
     input_p_c      nmos 0.15 0.3  18 dip        inp        tail
@@ -14,47 +14,47 @@ set devices {
     input_n_b      nmos 0.15 0.3  18 din        inn        tail
     input_n_c      nmos 0.15 0.3  18 din        inn        tail
     input_n_d      nmos 0.15 0.3  18 din        inn        tail
-    trim_p0        nmos 0.42 0.84 1  dip        gate_p0    trim_tail
-    trim_n0        nmos 0.42 0.84 1  din        gate_n0    trim_tail
-    trim_p1_a      nmos 0.42 0.84 1  dip        gate_p1    trim_tail
-    trim_p1_b      nmos 0.42 0.84 1  dip        gate_p1    trim_tail
-    trim_n1_a      nmos 0.42 0.84 1  din        gate_n1    trim_tail
-    trim_n1_b      nmos 0.42 0.84 1  din        gate_n1    trim_tail
-    trim_p2_a      nmos 0.42 0.84 2  dip        gate_p2    trim_tail
-    trim_p2_b      nmos 0.42 0.84 2  dip        gate_p2    trim_tail
-    trim_n2_a      nmos 0.42 0.84 2  din        gate_n2    trim_tail
-    trim_n2_b      nmos 0.42 0.84 2  din        gate_n2    trim_tail
-    trim_p3_a      nmos 0.42 0.84 4  dip        gate_p3    trim_tail
-    trim_p3_b      nmos 0.42 0.84 4  dip        gate_p3    trim_tail
-    trim_n3_a      nmos 0.42 0.84 4  din        gate_n3    trim_tail
-    trim_n3_b      nmos 0.42 0.84 4  din        gate_n3    trim_tail
-    trim_p4_a      nmos 0.42 0.84 8  dip        gate_p4    trim_tail
-    trim_p4_b      nmos 0.42 0.84 8  dip        gate_p4    trim_tail
-    trim_n4_a      nmos 0.42 0.84 8  din        gate_n4    trim_tail
-    trim_n4_b      nmos 0.42 0.84 8  din        gate_n4    trim_tail
+    trim_p0        nmos 0.3  0.6  1  dip        gate_p0    trim_tail
+    trim_n0        nmos 0.3  0.6  1  din        gate_n0    trim_tail
+    trim_p1_a      nmos 0.3  0.6  1  dip        gate_p1    trim_tail
+    trim_p1_b      nmos 0.3  0.6  1  dip        gate_p1    trim_tail
+    trim_n1_a      nmos 0.3  0.6  1  din        gate_n1    trim_tail
+    trim_n1_b      nmos 0.3  0.6  1  din        gate_n1    trim_tail
+    trim_p2_a      nmos 0.3  0.6  2  dip        gate_p2    trim_tail
+    trim_p2_b      nmos 0.3  0.6  2  dip        gate_p2    trim_tail
+    trim_n2_a      nmos 0.3  0.6  2  din        gate_n2    trim_tail
+    trim_n2_b      nmos 0.3  0.6  2  din        gate_n2    trim_tail
+    trim_p3_a      nmos 0.3  0.6  4  dip        gate_p3    trim_tail
+    trim_p3_b      nmos 0.3  0.6  4  dip        gate_p3    trim_tail
+    trim_n3_a      nmos 0.3  0.6  4  din        gate_n3    trim_tail
+    trim_n3_b      nmos 0.3  0.6  4  din        gate_n3    trim_tail
+    trim_p4_a      nmos 0.3  0.6  8  dip        gate_p4    trim_tail
+    trim_p4_b      nmos 0.3  0.6  8  dip        gate_p4    trim_tail
+    trim_n4_a      nmos 0.3  0.6  8  din        gate_n4    trim_tail
+    trim_n4_b      nmos 0.3  0.6  8  din        gate_n4    trim_tail
     pair_dummy_1   nmos 0.15 0.3  2  vss        vss        vss
     pair_dummy_2   nmos 0.15 0.3  2  vss        vss        vss
     pair_dummy_3   nmos 0.15 0.3  2  vss        vss        vss
     pair_dummy_4   nmos 0.15 0.3  2  vss        vss        vss
-    trim_dummy_1   nmos 0.42 0.84 1  vss        vss        vss
-    trim_dummy_2   nmos 0.42 0.84 1  vss        vss        vss
-    trim_dummy_3   nmos 0.42 0.84 1  vss        vss        vss
-    trim_dummy_4   nmos 0.42 0.84 1  vss        vss        vss
+    trim_dummy_1   nmos 0.3  0.6  1  vss        vss        vss
+    trim_dummy_2   nmos 0.3  0.6  1  vss        vss        vss
+    trim_dummy_3   nmos 0.3  0.6  1  vss        vss        vss
+    trim_dummy_4   nmos 0.3  0.6  1  vss        vss        vss
     release_p      nmos 2    0.26 2  outp       dip        vss
-    latch_np       nmos 2    0.13 1  outp       outn       vss
-    latch_nn       nmos 2    0.13 1  outn       outp       vss
+    latch_np       nmos 2    0.13 2  outp       outn       vss
+    latch_nn       nmos 2    0.13 2  outn       outp       vss
     release_n      nmos 2    0.26 2  outn       din        vss
     set_np         nmos 1    0.13 1  hold_bar   outp       vss
     set_nq         nmos 0.5  0.13 1  hold_bar   hold       vss
     reset_nn       nmos 1    0.13 1  hold       outn       vss
     reset_nq       nmos 0.5  0.13 1  hold       hold_bar   vss
     dec_n          nmos 0.74 0.13 1  dec        hold_bar   vss
-    precharge_p    pmos 1    0.13 1  dip        clk        vdd
+    precharge_p    pmos 1    0.13 2  dip        clk        vdd
     drive_p        pmos 2    0.13 4  latch_p    dip        vdd
-    latch_pp       pmos 2    0.13 2  outp       outn       latch_p
-    latch_pn       pmos 2    0.13 2  outn       outp       latch_n
+    latch_pp       pmos 2    0.13 4  outp       outn       latch_p
+    latch_pn       pmos 2    0.13 4  outn       outp       latch_n
     drive_n        pmos 2    0.13 4  latch_n    din        vdd
-    precharge_n    pmos 1    0.13 1  din        clk        vdd
+    precharge_n    pmos 1    0.13 2  din        clk        vdd
     set_pp         pmos 2    0.13 1  set_mid    outp       vdd
     set_pq         pmos 2    0.13 1  hold_bar   hold       set_mid
     reset_pn       pmos 2    0.13 1  reset_mid  outn       vdd
@@ -74,8 +74,8 @@ set devices {
 }
 
 # segment gates, the same five times
-# with 1 um fingers, one for segments 0 to 2, two for segment 3 and four for segment 4
-foreach {bit gates} {0 1 1 1 2 1 3 2 4 4} {
+# with 1 um fingers, as many as the segment's units
+foreach {bit gates} {0 1 1 2 2 4 3 8 4 16} {
     lappend devices \
         bit${bit}_n     nmos 0.3 0.13 1      bit${bit}_bar trim$bit vss \
         hold_p${bit}_n  nmos 1   0.13 $gates gate_p$bit bit${bit}_bar level_middle \
@@ -91,11 +91,11 @@ foreach {bit gates} {0 1 1 1 2 1 3 2 4 4} {
 
 # rppd resistors: name, length in um, bars in series, ends
 set resistors {
-    bias_resistor  320   16 vdd          bias
-    level_top      168.4 10 vref         level_high
-    level_upper    25.68 2  level_high   level_middle
-    level_lower    25.68 2  level_middle level_low
-    level_bottom   363.0 20 level_low    vss
+    bias_resistor  192   12 vref         bias
+    level_top      152.2 10 vref         level_high
+    level_upper    41.9  2  level_high   level_middle
+    level_lower    41.9  2  level_middle level_low
+    level_bottom   346.8 20 level_low    vss
 }
 
 # Rows from the bottom, each from the left. The input pair is a two-row common centroid, and the trim
@@ -287,8 +287,24 @@ proc draw_resistor {name x row_base} {
     return [list [expr {$right - $left + 0.6}] [expr {$height_top + 0.5}] $pins]
 }
 
+# The two sides of the comparator must see the same wiring, because 10 to 16 fF more on dip than on
+# din gave 8.7 to 11.5 mV of offset in the first extractions. Their nets take tracks and spines in
+# this mirrored order, and in every row both nets of a pair get tracks of the same length.
+set symmetric {shift_p gate_p4 gate_p3 gate_p2 gate_p1 gate_p0 dip latch_p outp inp
+    inn outn latch_n din gate_n0 gate_n1 gate_n2 gate_n3 gate_n4 shift_n}
+# Extra track length, in um, that evens out what the mirrored wiring leaves between the sides.
+set balance {dip 22.5}
+set count [llength $symmetric]
+for {set k 0} {$k < $count / 2} {incr k} {
+    set a [lindex $symmetric $k]
+    set b [lindex $symmetric end-$k]
+    dict set partner $a $b
+    dict set partner $b $a
+}
+
 # devices and their pins
 set pins {}
+set row_tracks {}
 set row_base 0.0
 set row_right 0.0
 foreach row $rows {
@@ -325,16 +341,25 @@ foreach row $rows {
     wire m2 0.5 $tie_y 0.5 [expr {$tie_y + 0.6}]
     lappend row_pins [list $tie_net 0.5 [expr {$tie_y + 0.6}]]
 
-    # one track for each net of the row
+    # one track for each net of the row, the two sides' nets in mirrored order first
     set row_nets [lsort -unique [lmap pin $row_pins {lindex $pin 0}]]
+    set row_nets [concat [lmap net $symmetric {expr {$net in $row_nets ? $net : [continue]}}] \
+        [lmap net $row_nets {expr {$net in $symmetric ? [continue] : $net}}]]
+    # two empty tracks on each side of the mirrored nets keep the others' coupling away from them
+    set mirrored [llength [lmap net $row_nets {expr {$net in $symmetric ? $net : [continue]}}]]
+    set gap [expr {$mirrored > 0 ? 2 * $pitch : 0.0}]
     set track_count [llength $row_nets]
-    set top [expr {max($top, $row_base + 0.25 + $track_count * $pitch)}]
+    set top [expr {max($top, $row_base + 0.25 + $track_count * $pitch + 2 * $gap)}]
     set tracks {}
-    set track_y [expr {$row_base + 0.25}]
+    set track_y [expr {$row_base + 0.25 + $gap}]
     foreach net $row_nets {
         dict set tracks $net $track_y
         set track_y [expr {$track_y + $pitch}]
+        if {[incr mirrored -1] == 0} {
+            set track_y [expr {$track_y + $gap}]
+        }
     }
+    lappend row_tracks $tracks
     foreach pin $row_pins {
         lassign $pin net px py
         set ty [dict get $tracks $net]
@@ -359,17 +384,58 @@ foreach {name side top_net bottom_net} $capacitors {
     incr index
 }
 
-# One spine for each net, right of the rows. The capacitor levels get room for a TopVia1 each, and
-# vss comes last, next to the capacitors' bottom plates, so that those plates reach it on Metal5.
+# One spine for each net. A signal's spine runs over the rows at the free place nearest the middle
+# of its pins, which keeps the first-stage and latch nodes short. The capacitor levels and vss run
+# right of the rows, the levels with room for a TopVia1 each and vss last, next to the capacitors'
+# bottom plates, so that those plates reach it on Metal5.
 set nets [lsort -unique [lmap pin $pins {lindex $pin 0}]]
-set nets [concat [lsearch -all -inline -exact -not $nets vss] vss]
-set spine_x [expr {$row_right + 0.5}]
+set right_nets [concat [lsearch -all -inline -regexp $nets {^level_}] vss]
 set spines {}
+set taken {}
+# the comparator's own nets and the trim gates are two mirrored groups, each over its own pins
+set core {dip latch_p outp inp inn outn latch_n din}
+set groups [list [lmap net $symmetric {expr {$net in $nets && $net ni $core ? $net : [continue]}}] \
+    [lmap net $symmetric {expr {$net in $nets && $net in $core ? $net : [continue]}}]]
 foreach net $nets {
+    if {$net ni $right_nets && $net ni $symmetric} {
+        lappend groups [list $net]
+    }
+}
+foreach group $groups {
+    set xs [lmap pin $pins {expr {[lindex $pin 0] in $group ? [lindex $pin 1] : [continue]}}]
+    set middle [expr {round(([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0 / $pitch)}]
+    set width [llength $group]
+    set middle [expr {$middle - $width / 2}]
+    for {set offset 0} {1} {incr offset} {
+        set slot [expr {$middle + ($offset % 2 == 0 ? $offset / 2 : -($offset + 1) / 2)}]
+        set slots {}
+        for {set k 0} {$k < $width} {incr k} {
+            lappend slots [expr {$slot + $k}]
+        }
+        if {$slot > 0 && ($slot + $width) * $pitch < $row_right
+                && [llength [lmap k $slots {expr {$k in $taken ? $k : [continue]}}]] == 0} {
+            break
+        }
+    }
+    foreach net $group k $slots {
+        lappend taken $k
+        dict set spines $net [expr {$k * $pitch}]
+    }
+}
+set spine_x [expr {$row_right + 0.5}]
+foreach net $right_nets {
     if {[dict exists $capacitor_ys $net]} {
         set spine_x [expr {$spine_x + 1.5}]
     }
     dict set spines $net $spine_x
+    set spine_x [expr {$spine_x + $pitch}]
+    if {[dict exists $capacitor_ys $net]} {
+        set spine_x [expr {$spine_x + 1.5}]
+    }
+}
+
+foreach net $nets {
+    set spine_x [dict get $spines $net]
     set ys [lsort -real -unique [lmap pin $pins {expr {[lindex $pin 0] eq $net ? [lindex $pin 2] : [continue]}}]]
     set spine_ys $ys
     if {[dict exists $capacitor_ys $net]} {
@@ -381,7 +447,23 @@ foreach net $nets {
     set spine_ys [lsort -real $spine_ys]
     foreach y $ys {
         set xs [lmap pin $pins {expr {[lindex $pin 0] eq $net && [lindex $pin 2] == $y ? [lindex $pin 1] : [continue]}}]
-        wire m4 [tcl::mathfunc::min {*}$xs] $y $spine_x $y
+        lappend xs $spine_x
+        if {[dict exists $partner $net]} {
+            set other [dict get $partner $net]
+            foreach tracks $row_tracks {
+                if {[dict exists $tracks $net] && [dict get $tracks $net] == $y && [dict exists $tracks $other]} {
+                    set other_y [dict get $tracks $other]
+                    lappend xs [dict get $spines $other] {*}[lmap pin $pins {expr {[lindex $pin 0] eq $other && [lindex $pin 2] == $other_y ? [lindex $pin 1] : [continue]}}]
+                }
+            }
+        }
+        # a lone pin under its own spine still needs a track long enough for the Metal4 area rule
+        set low [tcl::mathfunc::min {*}$xs]
+        set high [tcl::mathfunc::max {*}$xs [expr {$low + 0.8}]]
+        if {[dict exists $balance $net] && $y == [lindex $ys 0]} {
+            set high [expr {$high + [dict get $balance $net]}]
+        }
+        wire m4 $low $y $high $y
         if {[llength $spine_ys] > 1} {
             via via4 $spine_x $y
         }
@@ -397,11 +479,8 @@ foreach net $nets {
         label $net c $label_layer
         port make [expr {[lsearch -exact $ports $net] + 1}]
     }
-    set spine_x [expr {$spine_x + $pitch}]
-    if {[dict exists $capacitor_ys $net]} {
-        set spine_x [expr {$spine_x + 1.5}]
-    }
 }
+set spine_x [expr {[tcl::mathfunc::max {*}[dict values $spines]] + $pitch}]
 
 # top plates on TopMetal1 to their level spines, bottom plates on Metal5 to the vss spine
 set capacitor_x [expr {$spine_x + 3.0}]

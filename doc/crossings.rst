@@ -1,0 +1,297 @@
+Crossings
+=========
+
+The sign-off corners pair slow devices with the low supply and cold, and fast devices with the high
+supply and heat, with the passives following the devices. The crossings combine the ranges the
+other way, and pit the passives against the transistors. Each block's shortest bench runs once at
+every crossing, outside CI, through ``make crossings``.
+
+Corners
+-------
+
+crossings/crossings.toml holds the corners, the benches and the rows that they are held to. It lies
+outside signoff/ because CI runs every configuration there. It includes no locked limits file, which
+``signoff sim`` accepts: such a configuration needs the kind, the kit, its corners, the library
+cells and the benches, and its rows are its own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Devices
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+   * - ss_1v32_0c
+     - ss
+     - 1.32 V
+     - 0 C
+     - wcs
+   * - ss_1v08_85c
+     - ss
+     - 1.08 V
+     - 85 C
+     - wcs
+   * - ff_1v08_85c
+     - ff
+     - 1.08 V
+     - 85 C
+     - bcs
+   * - ff_1v32_0c
+     - ff
+     - 1.32 V
+     - 0 C
+     - bcs
+   * - ff_wcs_1v20_27c
+     - ff
+     - 1.2 V
+     - 27 C
+     - wcs
+   * - ss_bcs_1v20_27c
+     - ss
+     - 1.2 V
+     - 27 C
+     - bcs
+
+The passive crossings run at the nominal supply and temperature, because the passives set the
+input, reference and trim-divider networks, which do not depend on either.
+
+Benches and rows
+----------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Blocks
+     - Row
+     - Limit
+   * - sampler_stress
+     - sampler
+     - largest gate to source or gate to drain voltage lasting 0.2 ns, full-scale steps at track
+       start (stress_v)
+     - 1.32 V
+   * - dac_step
+     - sampler, DAC, drivers
+     - 256 window step up and down, driver input to top plate within 1/4 LSB (window_up_ns,
+       window_down_ns)
+     - 2.0 ns, the driver chain's 0.6 ns and the DAC's 1.4 ns of the timing budget
+   * - dac_step
+     - sampler
+     - top plate against the input at the sampling instant after a full-scale step (track_error_lsb)
+     - ±0.25 LSB
+   * - decision
+     - comparator and trim
+     - decision time at 1 mV, the specification's row (delay_ns)
+     - 2 ns
+   * - convert
+     - whole circuit with the RTL controller
+     - sixteen DC inputs, untrimmed, worst distance from the best-fit line (inl_lsb)
+     - 2 LSB
+
+Results
+-------
+
+Every figure below is from one run of ``make crossings`` (``signoff sim -j 3``) on schematics,
+with the sampler, DAC and drivers as they now stand and the comparator being rebuilt. The run
+ends with an error, as ``make crossings`` does whenever a row is missed.
+
+.. list-table:: sampler_stress
+   :header-rows: 1
+
+   * - Corner
+     - stress_v (V)
+     - Device
+     - peak_v (V)
+     - Row
+   * - ss_1v32_0c
+     - 1.3387
+     - xbottom, gate to boost bottom
+     - 1.437
+     - missed by 19 mV
+   * - ss_1v08_85c
+     - 1.1726
+     - xswitch, gate to top plate
+     - 1.181
+     - met
+   * - ff_1v08_85c
+     - 1.1175
+     - xswitch, gate to top plate
+     - 1.176
+     - met
+   * - ff_1v32_0c
+     - 1.3222
+     - xlift, gate to drain (switch gate)
+     - 1.438
+     - missed by 2 mV
+   * - ff_wcs_1v20_27c
+     - 1.2346
+     - xswitch, gate to top plate
+     - 1.312
+     - met
+   * - ss_bcs_1v20_27c
+     - 1.2159
+     - xswitch, gate to top plate
+     - 1.313
+     - met
+
+.. list-table:: dac_step
+   :header-rows: 1
+
+   * - Corner
+     - track_error_lsb
+     - held_error_lsb
+     - driver_up_ns
+     - driver_down_ns
+     - window_up_ns
+     - window_down_ns
+     - cp_pct
+     - sampler_uw
+     - drivers_uw
+   * - ss_1v32_0c
+     - -0.001
+     - -2.13
+     - 0.45
+     - 0.30
+     - 1.17
+     - 1.15
+     - 1.54
+     - 1.83
+     - 4.05
+   * - ss_1v08_85c
+     - -0.001
+     - -1.66
+     - 0.55
+     - 0.53
+     - 1.35
+     - 1.44
+     - 1.54
+     - 1.21
+     - 2.87
+   * - ff_1v08_85c
+     - -0.001
+     - -2.17
+     - 0.32
+     - 0.32
+     - 0.86
+     - 0.88
+     - 1.56
+     - 1.28
+     - 3.18
+   * - ff_1v32_0c
+     - -0.001
+     - -2.77
+     - 0.27
+     - 0.20
+     - 0.75
+     - 0.73
+     - 1.56
+     - 1.89
+     - 4.43
+   * - ff_wcs_1v20_27c
+     - -0.001
+     - -2.13
+     - 0.31
+     - 0.26
+     - 0.94
+     - 0.96
+     - 1.54
+     - 1.64
+     - 3.78
+   * - ss_bcs_1v20_27c
+     - -0.001
+     - -2.19
+     - 0.45
+     - 0.37
+     - 1.06
+     - 1.06
+     - 1.56
+     - 1.42
+     - 3.43
+
+Every dac_step row is met. The held error is the switch's charge injection at the end of the track
+phase, which is common to both sides of the converter.
+
+.. list-table:: decision, with the comparator as it stood during the run
+   :header-rows: 1
+
+   * - Corner
+     - delay_ns
+     - Row
+   * - ss_1v32_0c
+     - 1.120
+     - met
+   * - ss_1v08_85c
+     - 1.354
+     - met
+   * - ff_1v08_85c
+     - 0.860
+     - met
+   * - ff_1v32_0c
+     - 0.750
+     - met
+   * - ff_wcs_1v20_27c
+     - 0.889
+     - met
+   * - ss_bcs_1v20_27c
+     - 1.101
+     - met
+
+.. list-table:: convert, with the comparator as it stood during the run
+   :header-rows: 1
+
+   * - Corner
+     - inl_lsb
+     - gain_error_pct
+     - vdd_power_uw
+     - Row
+   * - ss_1v32_0c
+     - 0.444
+     - 1.434
+     - 49.9
+     - met
+   * - ss_1v08_85c
+     - 0.444
+     - 1.434
+     - 35.4
+     - met
+   * - ff_1v08_85c
+     - 0.437
+     - 1.559
+     - 46.6
+     - met
+   * - ff_1v32_0c
+     - 0.437
+     - 1.559
+     - 64.8
+     - met
+   * - ff_wcs_1v20_27c
+     - 0.444
+     - 1.434
+     - 53.5
+     - met
+   * - ss_bcs_1v20_27c
+     - 0.437
+     - 1.559
+     - 42.0
+     - met
+
+Every conversion reads codes 26 or 27 to 996 or 997 for the sixteen inputs from -0.84 to +0.84 V.
+The power is that of the macro's VDD with the RTL controller, so it leaves out the controller's
+kit cells.
+
+Misses and what was not run
+---------------------------
+
+The sampler misses its row at the two 1.32 V crossings, by 19 mV at ss_1v32_0c and by 2 mV at
+ff_1v32_0c, and at the sign-off corner ff_1v32_85c by 3.5 mV (1.3235 V). At the start of each hold
+phase xcharge pulls the boost top back to vdd before xbottom holds the boost bottom, which falls as
+far as 0.19 V below vss at ss_1v32_0c, and xbottom then sees it from a gate at vdd. At the start of
+each track phase the switch gate dips 0.07 to 0.09 V below vss as xoff turns off, and xlift sees it
+from a drain at vdd. The bootstrapped switch itself now stays below the limit at every corner.
+Before the mend the same bench read 1.3701 V at ff_1v32_85c and 1.4165 V at ss_1v32_0c, both on the
+switch from gate to top plate.
+
+The comparator is being rebuilt, so its decision figures and the conversions stand for the
+comparator as it was during this run, and ``make crossings`` must be run again once it is final.
+No crossing was run with mismatch, and none on an extracted netlist.
