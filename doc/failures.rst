@@ -122,14 +122,14 @@ Systematic offset of the first extracted comparator
 ---------------------------------------------------
 
 The first extraction of the drawn comparator carried 229 fF of wiring on dip and 182 fF on din,
-because every net ran on a track the width of each row to a spine right of the rows. The bench of
-layout/merge_fingers.py's netlist put the flip point at +8.7 mV (typical, no mismatch), so every
-decision at 1 mV went the same way. The spines of signal nets now run over the rows, near the
+because every net ran on a track the width of each row to a spine right of the rows. A bisection
+of the flip point on that netlist put it at +8.7 mV (typical, no mismatch), so every decision at
+1 mV went the same way. The spines of signal nets now run over the rows, near the
 middle of their pins, the nets of the two sides take tracks and spines in mirrored order with two
 empty tracks beside them, and both nets of a pair get tracks of one length in every row. That
-left 1 to 4 fF between dip and din, which a short Metal4 stub on dip (balance in
-layout/comparator.tcl) evens out. The flip point of the extracted block is now within 0.1 mV of
-zero at typical.
+left 1 to 4 fF between dip and din, which a Metal4 stub on dip (balance in layout/comparator.tcl,
+22.5 um) evens out. The flip point of the extracted block is now within 0.1 mV of zero at typical.
+The stub must be set again whenever the wiring of the block changes.
 
 Extraction lists every finger
 -----------------------------
