@@ -93,7 +93,7 @@ Results
 -------
 
 Every figure below is from one run of ``make crossings`` (``signoff sim -j 3``) on schematics,
-with the sampler, DAC and drivers as they now stand and the comparator being rebuilt. The run
+with the sampler, DAC and drivers as they now stand and the comparator while it was being rebuilt. The run
 ends with an error, as ``make crossings`` does whenever a row is missed.
 
 .. list-table:: sampler_stress
@@ -292,6 +292,7 @@ from a drain at vdd. The bootstrapped switch itself now stays below the limit at
 Before the mend the same bench read 1.3701 V at ff_1v32_85c and 1.4165 V at ss_1v32_0c, both on the
 switch from gate to top plate.
 
-The comparator is being rebuilt, so its decision figures and the conversions stand for the
-comparator as it was during this run, and ``make crossings`` must be run again once it is final.
-No crossing was run with mismatch, and none on an extracted netlist.
+The decision and convert figures stand for the comparator schematic as it was during that run,
+before its final sizes and before it was drawn. ``make crossings`` now simulates the extracted
+comparator, but it has not been run again on the final block, so the comparator's crossings are
+not yet recorded for it. No crossing was run with mismatch.

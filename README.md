@@ -66,12 +66,18 @@ yet and stand in signoff/pending.
 | residual_offset, held code | at most 1.5 mV | 0.75 mV | 1.13 mV | 0.65 mV | extracted, A (2 seeds) | met |
 | offset_before_trim, at the corner | reported | -5.4 to +0.7 mV | -5.7 to +0.5 mV | -5.3 to +0.8 mV | extracted, A (2 seeds) | reported |
 | sampler_stress (own row) | at most 1.32 V | 1.2232 V | 1.1886 V | 1.3235 V | schematic, B | missed at ff, pending |
-| conversion_tt | at most 2 LSB | see below | | | | |
-| dc_linearity | at most 2 LSB | see below | | | | |
-| gate_level_tt, power | 1 LSB, 300 uW | see below | | | | |
+| conversion_tt, untrimmed | at most 2 LSB | 0.507 LSB | | | schematic with the extracted comparator, C | met |
+| dc_linearity, after trim | at most 2 LSB | 0.507 LSB | 0.440 LSB | | schematic with the extracted comparator, C and D | met |
+| gain_error, reported | none | +3.45 % | +3.26 % | | C and D | reported |
+| gate_level_tt, kit-cell controller against RTL | at most 1 LSB | 0 LSB | | | C | met |
+| power from VDD with the controller | at most 300 uW | 183.8 uW | | | C | met |
 
 Runs: A is `signoff sim signoff/chows.toml trim trim_range decision --corner tt_1v20_27c,ss_1v08_0c,ff_1v32_85c --samples 2`,
-and B is the sampler bench's run at each corner (doc/crossings.rst has the crossings).
+B is the sampler bench's run at each corner (doc/crossings.rst has the crossings), C is
+`signoff sim signoff/chows.toml convert dc16 gates --corner tt_1v20_27c` and D is `signoff sim
+signoff/chows.toml dc16 --corner ss_1v08_0c`. The gain error has risen from the first cut's +1.8 to
++2.0 % with the drawn comparator's 47 fF of wiring on each input, which is part of the top-plate
+parasitic.
 
 Further figures of the trim, from run A (extracted, no mismatch) and the comparator benches
 (schematic):
