@@ -212,30 +212,35 @@ ends with an error, as ``make crossings`` does whenever a row is missed.
 Every dac_step row is met. The held error is the switch's charge injection at the end of the track
 phase, which is common to both sides of the converter.
 
-.. list-table:: decision, with the comparator as it stood during the run
+.. list-table:: decision, extracted comparator as drawn
    :header-rows: 1
 
    * - Corner
      - delay_ns
      - Row
    * - ss_1v32_0c
-     - 1.120
-     - met
+     - 2.176
+     - missed
    * - ss_1v08_85c
-     - 1.354
-     - met
+     - 2.311
+     - missed
    * - ff_1v08_85c
-     - 0.860
+     - 1.312
      - met
    * - ff_1v32_0c
-     - 0.750
+     - 1.267
      - met
    * - ff_wcs_1v20_27c
-     - 0.889
+     - 1.405
      - met
    * - ss_bcs_1v20_27c
-     - 1.101
-     - met
+     - 2.029
+     - missed
+
+The decision figures come from a second run, ``signoff sim crossings/crossings.toml decision`` at
+the six crossings, on the extracted comparator as it is drawn now. Its wiring makes it miss the
+2 ns row with slow devices at every crossing, as it does at ss_1v08_0c (2.73 ns), which
+signoff/pending lists with its three attempts.
 
 .. list-table:: convert, with the comparator as it stood during the run
    :header-rows: 1
@@ -292,7 +297,6 @@ from a drain at vdd. The bootstrapped switch itself now stays below the limit at
 Before the mend the same bench read 1.3701 V at ff_1v32_85c and 1.4165 V at ss_1v32_0c, both on the
 switch from gate to top plate.
 
-The decision and convert figures stand for the comparator schematic as it was during that run,
-before its final sizes and before it was drawn. ``make crossings`` now simulates the extracted
-comparator, but it has not been run again on the final block, so the comparator's crossings are
-not yet recorded for it. No crossing was run with mismatch.
+The convert figures stand for the comparator schematic as it was during the first run, before
+its final sizes and before it was drawn, and were not run again on the drawn block, because six
+conversions cost about 80 CPU minutes. No crossing was run with mismatch.

@@ -54,44 +54,73 @@ extracted capacitor.
 
 ## Results
 
-The figures below come from `signoff sim` runs of this tree, named in the last column. Figures
-of the comparator and its trim come from the extracted layout, and the rest from the schematic
-with the extracted comparator in it. Rows of the model, the logic bench and the flow are not built
-yet and stand in signoff/pending.
+The figures below come from one whole run of `.ci/run` (both configurations, `make check`) in a
+clean clone of this tree at the commit that renewed the planted faults, with an empty HOME. Figures
+of the comparator and its trim come from its extracted layout, and the converter figures from the
+schematic with the extracted comparator in it. Rows of the model, the logic bench and the flow are
+not built yet and stand in signoff/pending. Both configurations ended SIGNOFF OPEN: every failing
+item is on the pending list.
 
-| Row | Limit | tt_1v20_27c | ss_1v08_0c | ff_1v32_85c | Source, run | Status |
+| Row | Limit | tt_1v20_27c | ss_1v08_0c | ff_1v32_85c | Source | Status |
 |---|---|---|---|---|---|---|
-| decision_time | at most 2 ns | 1.65 ns | 2.73 ns | 1.19 ns | extracted, A | missed at ss, pending |
-| trim_range, smaller span | at least 30 mV | 40.0 mV | 38.3 mV | 40.1 mV | extracted, A | met |
-| residual_offset, held code | at most 1.5 mV | 0.75 mV | 1.13 mV | 0.65 mV | extracted, A (2 seeds) | met |
-| offset_before_trim, at the corner | reported | -5.4 to +0.7 mV | -5.7 to +0.5 mV | -5.3 to +0.8 mV | extracted, A (2 seeds) | reported |
-| sampler_stress (own row) | at most 1.32 V | 1.2232 V | 1.1886 V | 1.3235 V | schematic, B | missed at ff, pending |
-| conversion_tt, untrimmed | at most 2 LSB | 0.507 LSB | | | schematic with the extracted comparator, C | met |
-| dc_linearity, after trim | at most 2 LSB | 0.507 LSB | 0.440 LSB | | schematic with the extracted comparator, C and D | met |
-| gain_error, reported | none | +3.45 % | +3.26 % | | C and D | reported |
-| gate_level_tt, kit-cell controller against RTL | at most 1 LSB | 0 LSB | | | C | met |
-| power from VDD with the controller | at most 300 uW | 183.8 uW | | | C | met |
+| conversion_tt, untrimmed | at most 2 LSB | 0.507 LSB | | | schematic | met |
+| dc_linearity, after trim | at most 2 LSB | 0.507 LSB | 0.440 LSB | 0.462 LSB | schematic | met |
+| gain_error | reported | +3.45 % | +3.26 % | +3.79 % | schematic | reported |
+| gate_level_tt | at most 1 LSB | 0 LSB | | | schematic | met |
+| power, with the controller | at most 300 uW | 183.8 uW | | | schematic | met |
+| residual_offset, held code, 20 seeds | at most 1.5 mV | 0.807 mV | 1.275 mV | 0.939 mV | extracted | met |
+| residual_offset_stretch | at most 0.75 mV | 0.807 mV | 1.275 mV | 0.939 mV | extracted | 9 of 60 above, stretch |
+| offset_before_trim, 20 seeds | reported | -9.3 to +5.8 mV | -9.0 to +6.8 mV | -9.3 to +5.9 mV | extracted | reported |
+| trim_range, smaller span | at least 30 mV | 40.0 mV | 38.3 mV | 40.1 mV | extracted | met |
+| decision_time | at most 2 ns | 1.65 ns | 2.73 ns | 1.19 ns | extracted | missed at ss, pending |
+| decision_time (signoff/comparator.toml) | at most 2 ns | 1.65 ns | 2.74 ns | 1.19 ns | extracted | missed at ss, pending |
+| latchup, farthest N+ point from a tie (own row) | at most 20 um | 3.7 um | | | drawn layout | met |
+| sampler_stress (own row) | at most 1.32 V | 1.223 V | 1.189 V | 1.3235 V | schematic | missed at ff, pending |
 
-Runs: A is `signoff sim signoff/chows.toml trim trim_range decision --corner tt_1v20_27c,ss_1v08_0c,ff_1v32_85c --samples 2`,
-B is the sampler bench's run at each corner (doc/crossings.rst has the crossings), C is
-`signoff sim signoff/chows.toml convert dc16 gates --corner tt_1v20_27c` and D is `signoff sim
-signoff/chows.toml dc16 --corner ss_1v08_0c`. The gain error has risen from the first cut's +1.8 to
-+2.0 % with the drawn comparator's 47 fF of wiring on each input, which is part of the top-plate
-parasitic.
+The drawn comparator passes the kit's DRC with no error and matches its schematic in LVS. Both
+planted faults of the run were caught: the layout fault (one quarter of the input pair sourced from
+the trim tail) by LVS, and the circuit fault (the trim tail drawn with two fingers instead of
+twenty-four) by trim_range.
 
-Further figures of the trim, from run A (extracted, no mismatch) and the comparator benches
-(schematic):
+trim_range also prints the shape of the trim (extracted, no mismatch, same run):
 
 | Figure | tt_1v20_27c | ss_1v08_0c | ff_1v32_85c | Design target |
 |---|---|---|---|---|
-| mean step | 1.29 mV | 1.24 mV | 1.29 mV | 0.97 to 1.2 mV |
+| mean step | 1.30 mV | 1.24 mV | 1.30 mV | 0.97 to 1.2 mV |
 | largest step, carries included | 1.85 mV | 3.53 mV | 1.57 mV | 1.3 mV |
-| full-trim shift change, 0.600 to 0.573 V | 0.75 mV | 1.53 mV | 0.47 mV | 0.5 mV |
+| full-trim shift change, 0.600 to 0.573 V | 0.75 mV | 1.66 mV | 0.47 mV | 0.5 mV |
 | span spread across corners | 1.05 | | | below 1.15 |
 
 The steps are not binary: the shared trim tail compresses the shift of the large segments, so the
-15 to 16 and 7 to 8 carries are the largest steps and the last step is the smallest. The nearer-code
-choice of the procedure keeps the residual near half of the local step.
+7 to 8 and 15 to 16 carries are the largest steps and the last step is the smallest. The nearer-code
+choice of the procedure keeps the residual near half of the local step, which is why the residual
+row is met with steps above the design target. The comparator benches (schematic, before the tail
+currents were doubled for the drawn block) gave a second-stage offset referred to the input of
+0.35 to 0.39 mV rms at typical, a first-stage gain of 6.6 to 7.1 against the first cut's 8.1, a
+tail current change of 3.0 % at ss_1v08_0c against the 1.5 % target, and a .noise estimate of
+0.18 to 0.22 mV rms over the corners. Those three decks probe inner devices and run on the
+schematic only (`signoff sim signoff/chows.toml comparator_noise --schematic`).
+
+## CPU
+
+One ngspice run uses one thread. The times below are wall times of single runs on this 8-core
+machine while other runs shared it, so each is at least the run's CPU time. The trim and trim_range
+benches print their own CPU time.
+
+| Bench | Runs in CI | Simulated per run | Time per run | Plan's budget |
+|---|---|---|---|---|
+| convert | 1 | 1.7 us | 14.2 min | 13 min |
+| dc16 | 3 | the production search, then 1.7 us | 15.2 to 15.7 min | 14 min |
+| gates | 1 | 0.4 us with RTL, then 0.4 us with kit cells | 23.9 min | 23 min |
+| trim | 60 | 0.92 to 1.0 us of extracted comparator in one ngspice process | 2.74, 2.80 and 2.87 CPU min, the means at tt, ss and ff | 2 min |
+| trim_range | 3 | 1.4 to 1.8 us | 3.7 to 5.4 CPU min | 3.5 min |
+| decision | 3 | 66 ns | about 0.8 min | 1 min |
+
+The whole `.ci/run` took 2,933 s (49 min) on 8 cores, while mismatch and crossing runs of the
+comparator shared the machine for its first half hour. The trim bench misses its budget of 2 CPU minutes by about 40 %. The extracted comparator, with
+its 1,000 wiring capacitors, costs about 0.18 CPU seconds a simulated nanosecond against 0.1 for the
+schematic, although the bench now runs its transient on between decisions and resets only for a
+new code.
 
 ## Use
 
