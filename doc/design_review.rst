@@ -116,22 +116,23 @@ which are not built yet and are listed in signoff/pending.
        with temperature, so a held code drifts by 0.3 to 0.7 mV.
      - serious
      - Larger drive, latch and release devices, paid from the decision-time margin.
-       benches/comparator_stage2.sp measured 0.35 to 0.39 mV rms (schematic, typical) against
-       0.45 mV.
+       benches/comparator_stage2.sp measured 0.35 to 0.39 mV rms (schematic, typical, before the
+       tail currents were doubled for the drawn block) against 0.45 mV.
      - residual_offset with the held code, comparator_stage2.
    * - 17
      - Separate tails turn the 27 mV fall of the common mode into a trim error, because only the
        input pair's tail sees it.
      - serious
      - The input tail runs at half the first cut's current density for saturation margin. The
-       tail current still changes 3.0 % at ss_1v08_0c (comparator_tail, schematic) against the
-       1.5 % target, which is not met.
+       tail current still changes 3.0 % at ss_1v08_0c (comparator_tail, schematic, before the tail
+       currents were doubled) against the 1.5 % target, which is not met.
      - residual_offset at 0.600 and 0.573 V, trim_range (full-trim shift at both common modes).
    * - 18
      - The auxiliary pair's noise can cost the SNDR row where dV is small and the pair is wide.
      - serious
      - dV is 130 mV, so the auxiliary pair is 31 units against the input pair's 72. The .noise
-       estimate gave 0.18 to 0.22 mV rms over the corners (comparator_noise, schematic).
+       estimate gave 0.18 to 0.22 mV rms over the corners (comparator_noise, schematic, before the
+       tail currents were doubled).
      - sndr (model, not built yet).
    * - 19
      - A second search for the held code would double the trim bench's CPU time.
