@@ -101,6 +101,26 @@ tail current change of 3.0 % at ss_1v08_0c against the 1.5 % target, and a .nois
 0.18 to 0.22 mV rms over the corners. Those three decks probe inner devices and run on the
 schematic only (`signoff sim signoff/chows.toml comparator_noise --schematic`).
 
+## Mismatch
+
+`make mismatch SEEDS=20` was run once, as three `signoff sim` runs of mismatch/mismatch.toml
+(trim_range and decision, one a corner, on the extracted comparator). Its trim part is the same
+bench with the same 20 seeds at the same corners as the residual_offset row of the whole run above,
+so those figures are taken from that run and the trim was not simulated a second time.
+
+| Figure, 20 seeds | tt_1v20_27c | ss_1v08_0c | ff_1v32_85c |
+|---|---|---|---|
+| trim_range, smaller span | 38.6 to 40.7 mV | 37.0 to 39.0 mV | 39.1 to 40.8 mV |
+| largest step | 1.78 to 2.51 mV | 2.83 to 4.33 mV | 1.53 to 1.95 mV |
+| decision time at 1 mV, untrimmed | 1.66 ns up, 15 of 20 over 2 ns | 2.74 ns up, 20 of 20 over 2 ns | 1.20 ns up, 15 of 20 over 2 ns |
+| residual_offset, held code (whole run) | 0.16 to 0.81 mV | 0.08 to 1.28 mV | 0.03 to 0.94 mV |
+| trim_range CPU a run, mean | 4.17 min | 5.17 min | 4.33 min |
+
+The decision bench applies 1 mV about zero with the trim at zero, so with mismatch a seed whose
+untrimmed offset exceeds 1 mV decides the same way every time and counts the whole phase. Those
+figures say how often the untrimmed offset exceeds 1 mV, not how fast a trimmed comparator is.
+A decision run took about 0.8 min.
+
 ## CPU
 
 One ngspice run uses one thread. The times below are wall times of single runs on this 8-core
