@@ -153,7 +153,9 @@ extracted netlist:
    typical 1.77 ns, ss_1v08_0c 2.49 to 3.12 ns over the four cases, ff_1v32_85c 1.22 ns.
 3. Latch devices twice as wide: typical 1.72 ns, ss_1v08_0c 2.39 to 3.03 ns, ff_1v32_85c 1.19 ns.
 
-The row stays unmet at ss_1v08_0c with 3.03 ns as its best figure. The wiring of the drawn block is
+With the tail bias then moved to VREF and the balance stub set again, the whole sign-off run
+measured 1.65, 2.73 and 1.19 ns at typical, ss_1v08_0c and ff_1v32_85c (extracted). The row stays
+unmet at ss_1v08_0c with 2.73 ns as its best figure. The wiring of the drawn block is
 the cause. A layout that keeps the second stage beside the input pair and the first-stage nodes
 short, as a hand layout would, is the next step.
 
