@@ -48,7 +48,7 @@ logic: build/tb/chows_ctrl_tb.vvp
 	grep -Eq '^[0-9]+ passed, 0 failed$$' build/tb/logic.log
 
 # sixteen DC inputs at typical, untrimmed
-tt: setup rtl
+tt: setup rtl extract
 	signoff sim $(CONFIG) convert --corner tt_1v20_27c
 
 test: setup
@@ -73,7 +73,7 @@ mismatch: setup extract
 trim: setup extract
 	signoff sim -j 2 $(CONFIG) trim --corner $(CORNER) --samples 2 --seed $(SEED)
 
-# comparator and trim pair, drawn from the kit's device generators
+# comparator and trim pair, placed by hand from the kit's device generators
 layout: build/layout/comparator.gds
 
 build/layout/comparator.gds: layout/comparator.tcl layout/extblock.py
@@ -84,10 +84,12 @@ build/layout/comparator.gds: layout/comparator.tcl layout/extblock.py
 	$(PYTHON) layout/extblock.py $@
 
 # Magic lists every finger as a transistor of its own, so the extraction is merged back into
-# multi-finger devices for the benches.
+# multi-finger devices for the benches. The wiring budgets are printed from the merged netlist,
+# which keeps every extracted capacitor.
 extract: layout
 	signoff extract layout/extract.toml
 	$(PYTHON) layout/merge_fingers.py build/extracted/comparator.spice build/extracted/comparator_merged.spice
+	$(PYTHON) layout/wiring.py build/extracted/comparator_merged.spice build/layout/comparator.gds
 
 # each block's shortest bench at the crossings of the process, supply, temperature and passive corners, outside CI
 crossings: setup rtl extract

@@ -9,9 +9,13 @@ vreference reference_source 0 {vref}
 xreference reference_source vref 0 rppd w=4u l=0.5u
 
 * clock at the converter's bit rate
-vclock_source clock_source 0 pulse(0 {vdd} 3.125n 100p 100p 3.025n 6.25n)
-xclock_buffer clk clock_source bench 0 sg13g2_buf_4
-xcapture_clock capture_clock clk bench 0 sg13g2_inv_1
+* The comparator's clock comes from the controller's clock gate and its wire, as in the macro.
+vclock_source clock_source 0 pulse(0 {vdd} 2.825n 100p 100p 3.025n 6.25n)
+xclock_buffer clkb clock_source bench 0 sg13g2_buf_4
+venable_source enable_source 0 {vdd}
+xenable_buffer enable enable_source bench 0 sg13g2_buf_1
+xclock_gate clk clkb enable bench 0 sg13g2_lgcp_1
+xclock_wire clk 0 cparasitic c=15f
 
 * trim at code 0
 vtrim_code trim_code 0 0
@@ -39,7 +43,15 @@ xtop_plate_p inp 0 cap_cmim w=46e-6 l=46e-6
 xtop_plate_n inn 0 cap_cmim w=46e-6 l=46e-6
 
 xcomparator inp inn clk trim5 trim4 trim3 trim2 trim1 trim0 dec vref vdd 0 comparator
-xcapture q q_bar capture_clock dec bench bench 0 sg13g2_dfrbp_1
+
+* load of dec
+* the four kit-cell inputs that dec drives in the synthesised controller, and its wire
+vlow low 0 0
+xdec_xor xor_out low dec bench 0 sg13g2_xor2_1
+xdec_xnor xnor_out low dec bench 0 sg13g2_xnor2_1
+xdec_nand nand_out bench dec bench 0 sg13g2_nand2_1
+xdec_nor nor_out dec bench bench 0 sg13g2_nor2b_1
+xdec_wire dec 0 cparasitic c=8f
 
 .options method=gear reltol=1e-4
 .save v(clk) v(dec) v(vdd) i(vdd) v(inp) v(inn)

@@ -6,7 +6,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from chows import flow_report
+from benches import flow_report
 
 ROOT = Path(__file__).resolve().parent.parent
 REPORTS = Path("reports") / "ihp-sg13g2" / "chows_ctrl" / "base"

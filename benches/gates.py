@@ -52,7 +52,7 @@ def circuit(controller):
     stop = CONVERSIONS_NS - 3
     lines += [
         ".control",
-        f"save v(vdd) i(vdd) {RECORD}",
+        f"save v(vdd) i(vdd) v(reference_source) i(vreference) {RECORD}",
         f"tran 50p {stop}n",
         f"linearize {RECORD}",
         f"wrdata codes_{controller}.txt {RECORD}",
@@ -60,16 +60,19 @@ def circuit(controller):
         f"meas tran vdd_charge integ i(vdd) from=100n to={CONVERSIONS_NS}n",
         f"let power_uw = -vdd_charge * v(vdd)[0] / {CONVERSIONS_NS - 100}n * 1e6",
         'echo "vdd_power_uw = $&power_uw"',
+        f"meas tran vref_charge integ i(vreference) from=100n to={CONVERSIONS_NS}n",
+        f"let vref_power_uw = -vref_charge * v(reference_source)[0] / {CONVERSIONS_NS - 100}n * 1e6",
+        'echo "vref_power_uw = $&vref_power_uw"',
         ".endc",
     ]
     return decks.inline(lines, decks.ROOT / "benches")
 
 
-def power(log):
+def power(log, supply="vdd"):
     for line in log.splitlines():
-        if line.startswith("vdd_power_uw = "):
+        if line.startswith(f"{supply}_power_uw = "):
             return float(line.split("=")[1])
-    raise SystemExit("the kit-cell run printed no VDD power")
+    raise SystemExit(f"the run printed no {supply.upper()} power")
 
 
 def main():
@@ -90,6 +93,7 @@ def main():
     print(f"code_diff_lsb = {max(abs(a - b) for a, b in zip(codes['rtl'], codes['cells']))}")
     print(f"power_uw = {power(logs['cells']):.2f}")
     print(f"rtl_power_uw = {power(logs['rtl']):.2f}")
+    print(f"vref_power_uw = {power(logs['cells'], 'vref'):.2f}")
 
 
 if __name__ == "__main__":

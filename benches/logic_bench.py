@@ -2,7 +2,7 @@
 
 import sys
 
-from chows import logic
+from benches import logic
 
 
 def main():

@@ -37,6 +37,8 @@ def report(blocks, frequency, seed):
     print(f"dnl_lsb = {model.worst_dnl_lsb(linearity):.3f}")
     print(f"  worst INL {np.max(np.abs(linearity.inl_lsb)):.3f} LSB")
     print(f"missing_codes = {model.missing_total(linearity)}")
+    print(f"held_decision_share = {tone.held_share:.3e}")
+    print(f"  of {INSTANCES * tone.samples * model.DECISIONS} decisions, those within {blocks.unresolved_uv:.3g} uV of the flip point keep the last one")
 
 
 def main():
@@ -51,6 +53,7 @@ def main():
     _, found, held = trim_bench.trim_and_hold(env)
     code = found.code
     noise_mv = comparator_noise(env)
+    regeneration = model_blocks.regeneration(env)
 
     # the sampler's tone is set against the actual full scale, which Cp shrinks
     gain = (parasitic["total_ff"] + parasitic["cp_ff"]) / parasitic["total_ff"]
@@ -70,6 +73,7 @@ def main():
         units=units,
         common_mode=float(os.environ.get("SIGNOFF_VCM", "0.6")),
         trim_code=code,
+        unresolved_uv=regeneration["unresolved_uv"],
     )
     blocks.save(env["folder"] / "blocks.json")
 
@@ -79,6 +83,7 @@ def main():
     print(f"  settling: {settling['settle_fraction']:.2e} of a step left at the decision, tau {settling['tau_ns']:.3f} ns")
     print(f"  trim code {code}, flip points {held.flip_points_mv[0]:+.3f} mV at 0.600 V and {held.flip_points_mv[1]:+.3f} mV at 0.573 V")
     print(f"  comparator noise {noise_mv:.3f} mV rms, an estimate from .noise")
+    print(f"  regeneration tau {regeneration['tau_ps']:.1f} ps, unresolved below {regeneration['unresolved_uv']:.3g} uV")
     for order, (relative, phase) in sorted(sampler["harmonics"].items()):
         print(f"  sampler harmonic {order}: {20 * np.log10(max(relative, 1e-12)):.1f} dBc, {phase:+.2f} rad")
     print(f"  sampler alone {sampler['sndr_db']:.1f} dB at {frequency / 1e6:.2f} MHz")

@@ -152,3 +152,9 @@ def sampler(env, frequency_hz, amplitude_v):
     except ValueError as error:
         raise SystemExit(f"model_sampler.sp: {error}") from None
     return {"harmonics": harmonics, "sndr_db": sndr}
+
+
+def regeneration(env):
+    """Regeneration time constant and the input below which a decision is left unresolved."""
+    text = _simulate(env, "regeneration.sp", "regeneration")
+    return _figures(text, ["tau_ps", "unresolved_uv"], "regeneration.sp")

@@ -14,8 +14,10 @@ vinput vin_source 0 pwl(0 0.15 30n 0.15 30.1n 1.05 130n 1.05 130.1n 0.15)
 xrinput vin_source vin vss rppd w=2u l=0.5u
 
 * sample clock
-* The first track phase runs with an empty boost capacitor and is only a start-up.
-vclks clks_source 0 pwl(0 {vdd} 25n {vdd} 25.1n 0 100n 0 100.1n {vdd} 125n {vdd} 125.1n 0
+* The run starts in hold, where every node of the sampler but the top plate is driven, because
+* in track the boost capacitor's charge is free and the operating point had two states. The
+* first track phase, from 5 ns, charges the boost capacitor from empty and is only a start-up.
+vclks clks_source 0 pwl(0 0 5n 0 5.1n {vdd} 25n {vdd} 25.1n 0 100n 0 100.1n {vdd} 125n {vdd} 125.1n 0
 + 200n 0 200.1n {vdd} 225n {vdd} 225.1n 0)
 xbuffer_clks clks clks_source vdd_bench vss sg13g2_buf_4
 

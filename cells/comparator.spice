@@ -5,73 +5,97 @@
 * code trimmed at 1.2 V then held at 1.08 V moved 0.4 mV with the resistor on VDD. rppd drifts
 * far less than rhigh. 4.5 uA at typical, drawn from VREF.
 xbias_resistor vref bias vss rppd w=0.5e-6 l=192e-6
-* one 2 um finger like each finger of the tails, so that each tail finger carries 4.5 uA
+* one 2 um finger like each finger of the input pair's tail, so that each of those carries 4.5 uA
 xbias_diode bias bias vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* 0.5 pF holds bias against the tails' kick
-xbias_decouple vdd bias vdd vdd sg13_lv_pmos w=10u l=4u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+* 0.5 pF to vss, the tails' own source, holds bias against the tails' kick; a capacitor to vdd
+* would couple the controller's supply bounce into both tails
+xbias_decouple bias vss cap_cmim w=18.3e-6 l=18.3e-6
+
+* clock buffer
+* The comparator buffers its clock pin, so that the edge on both feet and the precharge devices
+* does not depend on the controller's clock gate.
+* a quarter of the output stage, for a fanout near 4 and about 8 fF on the pin
+xclock_in_n clock_bar clk vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xclock_in_p clock_bar clk vdd vdd sg13_lv_pmos w=3u l=0.13u ng=3 as=0.72p ad=0.72p ps=5.44u pd=5.44u
+* 30 um of feet and 4 um of precharge gates, about 60 fF with wiring: clock follows the pin by
+* about 0.2 ns at ss
+xclock_out_n clock clock_bar vss vss sg13_lv_nmos w=6u l=0.13u ng=6 as=1.44p ad=1.14p ps=10.88u pd=8.28u
+xclock_out_p clock clock_bar vdd vdd sg13_lv_pmos w=12u l=0.13u ng=12 as=2.58p ad=2.28p ps=19.16u pd=16.56u
 
 * input pair
-* 252 uA for the pair's 72 squares, at half the first cut's density in the tail for saturation
-* margin. Twice the first cut's pair current, because the drawn block's 100 fF of wiring on dip and
-* din slowed the decision at ss_1v08_0c past 3 ns on the first cut's current.
-xtail tail bias foot vss sg13_lv_nmos w=112u l=0.5u ng=56 as=22.5p ad=21.3p ps=142.5u pd=133.3u
+* 378 uA, three times the first cut's pair current. The first stage spends C*VDD^2 a decision
+* whatever its current, so the current buys decision time at ss_1v08_0c at no cost in energy.
+xtail tail bias foot vss sg13_lv_nmos w=168u l=0.5u ng=84 as=32.52p ad=31.92p ps=204.5u pd=199.9u
 * 18 uA a micron, under 10 mV drop at ss
-xfoot foot clk vss vss sg13_lv_nmos w=14u l=0.13u ng=14 as=2.96p ad=2.96p ps=21.9u pd=21.9u
-* 72 fingers of 0.15 x 0.3 um, near the first cut's 73, which keep Cp and the power down; 72
-* splits into the four equal parts of the common centroid
-xinput_p dip inp tail vss sg13_lv_nmos w=10.8u l=0.3u ng=72 as=2.074p ad=2.074p ps=38.6u pd=38.6u
-xinput_n din inn tail vss sg13_lv_nmos w=10.8u l=0.3u ng=72 as=2.074p ad=2.074p ps=38.6u pd=38.6u
+xfoot foot clock vss vss sg13_lv_nmos w=21u l=0.13u ng=21 as=4.14p ad=4.14p ps=30.28u pd=30.28u
+* the first cut's 10.8 x 0.3 um, which keeps Cp and the matching, in 16 fingers of 0.675 um, four
+* to each quarter of the common centroid, so that dip and din stay a few microns long
+xinput_p dip inp tail vss sg13_lv_nmos w=10.8u l=0.3u ng=16 as=1.76p ad=1.57p ps=16.1u pd=13.5u
+xinput_n din inn tail vss sg13_lv_nmos w=10.8u l=0.3u ng=16 as=1.76p ad=1.57p ps=16.1u pd=13.5u
 * twice the first cut's precharge, which recharges the wired dip well within the low phase
-xprecharge_p dip clk vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 as=0.54p ad=0.38p ps=4.72u pd=2.76u
-xprecharge_n din clk vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 as=0.54p ad=0.38p ps=4.72u pd=2.76u
+xprecharge_p dip clock vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 as=0.54p ad=0.38p ps=4.72u pd=2.76u
+xprecharge_n din clock vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 as=0.54p ad=0.38p ps=4.72u pd=2.76u
 
 * trim pair
-* 24 fingers to the input tail's 56: 108 uA for 31 squares, the input pair's current density
-xtrim_tail trim_tail bias trim_foot vss sg13_lv_nmos w=48u l=0.5u ng=24 as=10.3p ad=9.1p ps=66.3u pd=57.1u
-xtrim_foot trim_foot clk vss vss sg13_lv_nmos w=6u l=0.13u ng=6 as=1.44p ad=1.44p ps=10.9u pd=10.9u
-* Units of 0.3 x 0.6 um keep the input fingers' W/L of 0.5 at four times their area (9 mV of Vt
-* sigma), so a unit is a seventy-second of the input pair. A larger unit matches better, but its
+* each segment's tails share one foot, 18 uA a micron
+xtrim_foot trim_foot clock vss vss sg13_lv_nmos w=9u l=0.13u ng=9 as=1.86p ad=1.86p ps=13.72u pd=13.72u
+* Units of 0.3 x 0.6 um at W/L 0.5, a seventy-second of the input pair's W/L, with 9 mV of Vt
+* sigma. A larger unit matches better, but its
 * source node, which floats up in reset, then carries so much gate capacitance that the trim
 * pair starts late in each decision and loses strength.
-xtrim_p0 dip gate_p0 trim_tail vss sg13_lv_nmos w=0.3u l=0.6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xtrim_n0 din gate_n0 trim_tail vss sg13_lv_nmos w=0.3u l=0.6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xtrim_p1 dip gate_p1 trim_tail vss sg13_lv_nmos w=0.6u l=0.6u ng=2 as=0.204p ad=0.114p ps=2.56u pd=1.36u
-xtrim_n1 din gate_n1 trim_tail vss sg13_lv_nmos w=0.6u l=0.6u ng=2 as=0.204p ad=0.114p ps=2.56u pd=1.36u
-xtrim_p2 dip gate_p2 trim_tail vss sg13_lv_nmos w=1.2u l=0.6u ng=4 as=0.318p ad=0.228p ps=3.92u pd=2.72u
-xtrim_n2 din gate_n2 trim_tail vss sg13_lv_nmos w=1.2u l=0.6u ng=4 as=0.318p ad=0.228p ps=3.92u pd=2.72u
-xtrim_p3 dip gate_p3 trim_tail vss sg13_lv_nmos w=2.4u l=0.6u ng=8 as=0.546p ad=0.456p ps=6.64u pd=5.44u
-xtrim_n3 din gate_n3 trim_tail vss sg13_lv_nmos w=2.4u l=0.6u ng=8 as=0.546p ad=0.456p ps=6.64u pd=5.44u
-xtrim_p4 dip gate_p4 trim_tail vss sg13_lv_nmos w=4.8u l=0.6u ng=16 as=1.002p ad=0.912p ps=12.08u pd=10.88u
-xtrim_n4 din gate_n4 trim_tail vss sg13_lv_nmos w=4.8u l=0.6u ng=16 as=1.002p ad=0.912p ps=12.08u pd=10.88u
+xtrim_p0 dip gate_p0 trim_tail0 vss sg13_lv_nmos w=0.3u l=0.6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xtrim_n0 din gate_n0 trim_tail0 vss sg13_lv_nmos w=0.3u l=0.6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xtrim_p1 dip gate_p1 trim_tail1 vss sg13_lv_nmos w=0.6u l=0.6u ng=2 as=0.204p ad=0.114p ps=2.56u pd=1.36u
+xtrim_n1 din gate_n1 trim_tail1 vss sg13_lv_nmos w=0.6u l=0.6u ng=2 as=0.204p ad=0.114p ps=2.56u pd=1.36u
+xtrim_p2 dip gate_p2 trim_tail2 vss sg13_lv_nmos w=1.2u l=0.6u ng=4 as=0.318p ad=0.228p ps=3.92u pd=2.72u
+xtrim_n2 din gate_n2 trim_tail2 vss sg13_lv_nmos w=1.2u l=0.6u ng=4 as=0.318p ad=0.228p ps=3.92u pd=2.72u
+xtrim_p3 dip gate_p3 trim_tail3 vss sg13_lv_nmos w=2.4u l=0.6u ng=8 as=0.546p ad=0.456p ps=6.64u pd=5.44u
+xtrim_n3 din gate_n3 trim_tail3 vss sg13_lv_nmos w=2.4u l=0.6u ng=8 as=0.546p ad=0.456p ps=6.64u pd=5.44u
+xtrim_p4 dip gate_p4 trim_tail4 vss sg13_lv_nmos w=4.8u l=0.6u ng=16 as=1.002p ad=0.912p ps=12.08u pd=10.88u
+xtrim_n4 din gate_n4 trim_tail4 vss sg13_lv_nmos w=4.8u l=0.6u ng=16 as=1.002p ad=0.912p ps=12.08u pd=10.88u
+
+* segment tails
+* Each segment has a tail of its own, two 1.2 um fingers a unit, so 5.4 uA for a unit on each
+* side, the input pair's current density. Pairs of fingers share their drains, so that every
+* segment's tail node carries the same capacitance a unit and every tail starts alike. On one
+* shared tail the set units drew current from the others and the steps shrank toward full trim,
+* which left the 7 to 8 and 15 to 16 carries large.
+xtrim_source0 trim_tail0 bias trim_foot vss sg13_lv_nmos w=2.4u l=0.5u ng=2 as=0.816p ad=0.456p ps=6.16u pd=3.16u
+xtrim_source1 trim_tail1 bias trim_foot vss sg13_lv_nmos w=4.8u l=0.5u ng=4 as=1.272p ad=0.912p ps=9.32u pd=6.32u
+xtrim_source2 trim_tail2 bias trim_foot vss sg13_lv_nmos w=9.6u l=0.5u ng=8 as=2.184p ad=1.824p ps=15.64u pd=12.64u
+xtrim_source3 trim_tail3 bias trim_foot vss sg13_lv_nmos w=19.2u l=0.5u ng=16 as=4.008p ad=3.648p ps=28.28u pd=25.28u
+xtrim_source4 trim_tail4 bias trim_foot vss sg13_lv_nmos w=38.4u l=0.5u ng=32 as=7.656p ad=7.296p ps=53.56u pd=50.56u
 
 * trim levels
-* 78.3, 21.7, 21.7 and 178.3 kohm put the taps at 0.665, 0.600 and 0.535 V, so dV is 130 mV;
-* 3 uA from VREF. The trim pair's late start costs about a third of its static strength, so dV
-* is well above the 76 mV that a static count of dV/72 a step would give.
-xlevel_top vref level_high vss rppd w=0.5e-6 l=152.2e-6
-xlevel_upper level_high level_middle vss rppd w=0.5e-6 l=41.9e-6
-xlevel_lower level_middle level_low vss rppd w=0.5e-6 l=41.9e-6
-xlevel_bottom level_low vss vss rppd w=0.5e-6 l=346.8e-6
-* 1 pF a tap. The trim tail kicks every tap alike, by up to 60 mV at typical, which the trim
-* pair's own tail takes out as common mode.
-xdecouple_high level_high vss cap_cmim w=25.8e-6 l=25.8e-6
-xdecouple_middle level_middle vss cap_cmim w=25.8e-6 l=25.8e-6
-xdecouple_low level_low vss cap_cmim w=25.8e-6 l=25.8e-6
+* 82.5, 17.5, 17.5 and 182.5 kohm put the taps at 0.6525, 0.600 and 0.5475 V, so dV is 105 mV;
+* 3 uA from VREF. The trim pair's late start costs about a quarter of its static strength, so dV
+* is above the 76 mV that a static count of dV/72 a step would give. 100 mV left the span 29.97 mV
+* at tt_1v20_27c.
+xlevel_top vref level_high vss rppd w=0.5e-6 l=160.3e-6
+xlevel_upper level_high level_middle vss rppd w=0.5e-6 l=33.7e-6
+xlevel_lower level_middle level_low vss rppd w=0.5e-6 l=33.7e-6
+xlevel_bottom level_low vss vss rppd w=0.5e-6 l=355.0e-6
+* 0.6 pF a tap. The trim tail kicks every tap alike, which the trim pair takes out as common
+* mode. Twice the capacitance left the shrinking of the steps toward full trim about as it was.
+xdecouple_high level_high vss cap_cmim w=20e-6 l=20e-6
+xdecouple_middle level_middle vss cap_cmim w=20e-6 l=20e-6
+xdecouple_low level_low vss cap_cmim w=20e-6 l=20e-6
 
 * sign
 * With TRIM5 high the p gates of a set segment take the low level, so that dip falls more slowly
 * and the threshold rises.
 xsign_n sign_bar trim5 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xsign_p sign_bar trim5 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-* 8 um: wider gates on the shift lines changed no step.
-xswap_p_low_n shift_p trim5 level_low vss sg13_lv_nmos w=8u l=0.13u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u
-xswap_p_low_p shift_p sign_bar level_low vdd sg13_lv_pmos w=8u l=0.13u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u
-xswap_p_high_n shift_p sign_bar level_high vss sg13_lv_nmos w=8u l=0.13u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u
-xswap_p_high_p shift_p trim5 level_high vdd sg13_lv_pmos w=8u l=0.13u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u
-xswap_n_high_n shift_n trim5 level_high vss sg13_lv_nmos w=8u l=0.13u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u
-xswap_n_high_p shift_n sign_bar level_high vdd sg13_lv_pmos w=8u l=0.13u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u
-xswap_n_low_n shift_n sign_bar level_low vss sg13_lv_nmos w=8u l=0.13u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u
-xswap_n_low_p shift_n trim5 level_low vdd sg13_lv_pmos w=8u l=0.13u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u
+* 32 um: the gate charge of every set unit flows through these switches as the segment tails
+* start, and at 8 um their drop took 6 % off full trim, enough to make the carries the largest steps.
+xswap_p_low_n shift_p trim5 level_low vss sg13_lv_nmos w=32u l=0.13u ng=32 as=6.38p ad=6.08p ps=46.76u pd=44.16u
+xswap_p_low_p shift_p sign_bar level_low vdd sg13_lv_pmos w=32u l=0.13u ng=32 as=6.38p ad=6.08p ps=46.76u pd=44.16u
+xswap_p_high_n shift_p sign_bar level_high vss sg13_lv_nmos w=32u l=0.13u ng=32 as=6.38p ad=6.08p ps=46.76u pd=44.16u
+xswap_p_high_p shift_p trim5 level_high vdd sg13_lv_pmos w=32u l=0.13u ng=32 as=6.38p ad=6.08p ps=46.76u pd=44.16u
+xswap_n_high_n shift_n trim5 level_high vss sg13_lv_nmos w=32u l=0.13u ng=32 as=6.38p ad=6.08p ps=46.76u pd=44.16u
+xswap_n_high_p shift_n sign_bar level_high vdd sg13_lv_pmos w=32u l=0.13u ng=32 as=6.38p ad=6.08p ps=46.76u pd=44.16u
+xswap_n_low_n shift_n sign_bar level_low vss sg13_lv_nmos w=32u l=0.13u ng=32 as=6.38p ad=6.08p ps=46.76u pd=44.16u
+xswap_n_low_p shift_n trim5 level_low vdd sg13_lv_pmos w=32u l=0.13u ng=32 as=6.38p ad=6.08p ps=46.76u pd=44.16u
 
 * segment 0 gates
 * Each gate is as wide as the unit gates it holds against the kick of the trim tail, so that
@@ -142,8 +166,7 @@ xshift_n4_p gate_n4 bit4_bar shift_n vdd sg13_lv_pmos w=16u l=0.13u ng=16 as=3.3
 * whole against the first stage's gain: twice the first cut's width.
 xdrive_p latch_p dip vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 xdrive_n latch_n din vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
-* as wide as the drive device, four times the first cut's, against the drawn block's 25 fF of
-* wiring on each output
+* as wide as the drive device, four times the first cut's, against the wiring on each output
 xlatch_pp outp outn latch_p vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 xlatch_pn outn outp latch_n vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 * half the latch PMOS: the pull-down regenerates, the drive devices set the start
@@ -156,17 +179,19 @@ xrelease_n outn din vss vss sg13_lv_nmos w=4u l=0.26u ng=2 as=1.36p ad=0.76p ps=
 
 * set-reset latch
 * The p path sets hold_bar low in one stage, the n path raises it through two stacked PMOS,
-* so the stack is twice the pull-down's width.
-xset_np hold_bar outp vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* so the stack is twice the pull-down's width. The latch outputs rise slowly at ss, so the
+* inputs are 2 um and the stack 4 um, which switch while the outputs are still low.
+xset_np hold_bar outp vss vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
 xset_nq hold_bar hold vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xset_pp set_mid outp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xset_pq hold_bar hold set_mid vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xreset_nn hold outn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xset_pp set_mid outp vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xset_pq hold_bar hold set_mid vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xreset_nn hold outn vss vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
 xreset_nq hold hold_bar vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xreset_pn reset_mid outn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xreset_pq hold hold_bar reset_mid vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* 0.74 and 1.12 um: drives the capture flip-flop and 8 fF of line well inside the bit cycle
-xdec_n dec hold_bar vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
-xdec_p dec hold_bar vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
+xreset_pn reset_mid outn vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xreset_pq hold hold_bar reset_mid vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+* twice a kit inverter: drives the controller's four gate inputs on dec and 8 fF of line in
+* about 0.1 ns at ss
+xdec_n dec hold_bar vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xdec_p dec hold_bar vdd vdd sg13_lv_pmos w=2.24u l=0.13u ng=2 as=0.7616p ad=0.4256p ps=5.84u pd=3u
 
 .ends

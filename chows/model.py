@@ -13,6 +13,7 @@ BOLTZMANN = 1.380649e-23
 VREF = 0.9
 SAMPLE_RATE = 10e6
 CODES = 1024
+DECISIONS = 10
 LSB_VOLTS = VREF / 512
 
 # a window capacitor is split into halves a and b, each of half its weight
@@ -49,17 +50,19 @@ class Blocks:
     common_mode: float = 0.6
     vref: float = VREF
     trim_code: int = 0
+    unresolved_uv: float = 0.0
 
     def __post_init__(self):
         for name in ("unit_ff", "unit_sigma", "cp_ff", "noise_mv", "offset_window_mv",
-                     "offset_monotonic_mv", "settle_fraction", "temp_c", "common_mode", "vref"):
+                     "offset_monotonic_mv", "settle_fraction", "temp_c", "common_mode", "vref",
+                     "unresolved_uv"):
             value = getattr(self, name)
             if not isinstance(value, (int, float)) or not math.isfinite(value):
                 raise ValueError(f"block figure {name} is {value!r}, not a finite number")
         if self.unit_ff <= 0 or self.vref <= 0:
             raise ValueError("the unit capacitance and VREF must be positive")
-        if self.unit_sigma < 0 or self.cp_ff < 0 or self.noise_mv < 0:
-            raise ValueError("unit sigma, Cp and noise cannot be negative")
+        if self.unit_sigma < 0 or self.cp_ff < 0 or self.noise_mv < 0 or self.unresolved_uv < 0:
+            raise ValueError("unit sigma, Cp, noise and the unresolved level cannot be negative")
         if not 0 <= self.settle_fraction < 1:
             raise ValueError(f"settle_fraction {self.settle_fraction} must lie in [0, 1)")
         if set(self.units) != set(NOMINAL_UNITS):
@@ -87,7 +90,8 @@ class Blocks:
     def ideal(self):
         """The same corner with nothing but the array's own gain: no mismatch, noise or offset."""
         return dataclasses.replace(self, unit_sigma=0.0, noise_mv=0.0, offset_window_mv=0.0,
-                                   offset_monotonic_mv=0.0, settle_fraction=0.0, harmonics={})
+                                   offset_monotonic_mv=0.0, settle_fraction=0.0, harmonics={},
+                                   unresolved_uv=0.0)
 
     def save(self, path):
         fields = dataclasses.asdict(self)
@@ -179,6 +183,7 @@ class Converter:
         self.instances = instances
         self.p = Side(blocks, rng, instances)
         self.n = Side(blocks, rng, instances)
+        self.held_share = 0.0
 
     def flip_point_v(self, common_mode):
         """Comparator threshold, interpolated in common mode between its two measured points."""
@@ -188,33 +193,66 @@ class Converter:
         return offset_mv * 1e-3
 
     def decide(self, residue, previous, common_mode, noise):
-        """One decision: the residue short of its last step's unsettled share, against the threshold."""
+        """One decision: the residue short of its last step's unsettled share, against the threshold.
+
+        Returns the decision and whether the input beyond the flip point is too small to resolve.
+        """
         seen = residue - self.blocks.settle_fraction * (residue - previous)
-        return seen + noise > self.flip_point_v(common_mode)
+        margin = seen + noise - self.flip_point_v(common_mode)
+        return margin > 0, np.abs(margin) < self.blocks.unresolved_uv * 1e-6
 
     def convert(self, differential_v, rng=None, forced=None):
-        """Codes for sampled differential inputs, shaped (instances, inputs).
+        """Codes for sampled differential inputs, shaped (instances, inputs), in time order.
 
         The top plates start at the sampled inputs about the common mode. With forced, an
         array of codes, every decision is forced to that code's bit and the threshold each
         one faced is returned instead, as the input above which the decision would be 1.
+        A decision too small to resolve keeps the set-reset latch's last one, so a conversion's
+        polarity can take the previous input's last decision. held_share is then the share of
+        decisions held in the record.
         """
-        blocks = self.blocks
-        vref = blocks.vref
         inputs = np.asarray(differential_v, dtype=float)
         sampled = np.broadcast_to(inputs, (self.instances, inputs.shape[-1]))
         shape = sampled.shape
-        noise_v = blocks.noise_mv * 1e-3
+        noise_v = self.blocks.noise_mv * 1e-3
+        if rng is None or noise_v == 0:
+            noise = np.zeros((DECISIONS,) + shape)
+        else:
+            noise = noise_v * rng.standard_normal((DECISIONS,) + shape)
 
-        def comparator_noise():
-            if rng is None or noise_v == 0:
-                return 0.0
-            return noise_v * rng.standard_normal(shape)
+        latched = np.zeros(shape, dtype=bool)
+        result = self._conversions(sampled, noise, latched, forced)
+        if forced is not None:
+            return result
+        decisions, held = result
 
+        # polarity held from the previous conversion
+        # Only a column whose polarity was held depends on the one before it, so those are
+        # converted again in time order with the last decision that they follow.
+        for column in np.nonzero(held[0].any(axis=0))[0]:
+            if column == 0:
+                continue
+            span = slice(column, column + 1)
+            latched[:, span] = decisions[-1][:, column - 1:column]
+            again, again_held = self._conversions(sampled[:, span], noise[:, :, span], latched[:, span], None)
+            decisions[:, :, span] = again
+            held[:, :, span] = again_held
+
+        self.held_share = float(held.mean())
+        code = np.zeros(shape, dtype=int)
+        for decided in decisions:
+            code = 2 * code + decided.astype(int)
+        return code
+
+    def _conversions(self, sampled, noise, latched, forced):
+        blocks = self.blocks
+        vref = blocks.vref
+        shape = sampled.shape
         p_shift = np.zeros(shape)
         n_shift = np.zeros(shape)
         previous = np.zeros(shape)
         decisions = []
+        holds = []
         thresholds = []
 
         def decision(index):
@@ -226,7 +264,10 @@ class Converter:
                 thresholds.append(self.flip_point_v(common_mode) - (p_shift - n_shift) + unsettled)
                 decided = np.broadcast_to(bit, shape)
             else:
-                decided = self.decide(residue, sampled + previous, common_mode, comparator_noise())
+                decided, unresolved = self.decide(residue, sampled + previous, common_mode, noise[index])
+                last = decisions[-1] if decisions else latched
+                decided = np.where(unresolved, last, decided)
+                holds.append(unresolved)
             decisions.append(decided)
             return decided
 
@@ -268,10 +309,7 @@ class Converter:
 
         if forced is not None:
             return np.stack(thresholds, axis=-1)
-        code = np.zeros(shape, dtype=int)
-        for decided in decisions:
-            code = 2 * code + decided.astype(int)
-        return code
+        return np.stack(decisions), np.stack(holds)
 
 
 class Levels(typing.NamedTuple):
@@ -349,6 +387,8 @@ class Spectrum:
     power_dbfs: np.ndarray
     sndr_db: np.ndarray
     frequency_hz: float
+    held_share: float = 0.0
+    samples: int = 0
 
 
 def sampled_tone(blocks, frequency_hz, samples, rng, instances):
@@ -377,7 +417,7 @@ def spectrum(blocks, frequency_hz, rng, instances=1, samples=4096, converter=Non
     full_scale = (CODES / 2) ** 2 * samples ** 2 / 4
     frequencies = np.arange(power.shape[-1]) * SAMPLE_RATE / samples
     return Spectrum(frequencies, 10 * np.log10(np.maximum(power, 1e-30) / full_scale),
-                    sndr_db(codes, signal_bin), signal_bin * SAMPLE_RATE / samples)
+                    sndr_db(codes, signal_bin), signal_bin * SAMPLE_RATE / samples, converter.held_share, samples)
 
 
 def worst_dnl_lsb(linearity):

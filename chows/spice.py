@@ -1,5 +1,6 @@
 """The transistor comparator behind the trim procedure, in one ngspice process a sample."""
 
+import math
 import os
 import re
 import subprocess
@@ -10,6 +11,17 @@ from chows.trim import Comparator
 BIT_PERIOD_NS = 6.25
 # decisions are read, and the inputs moved, this long after the falling clock edge
 READ_AFTER_FALL_NS = 0.2
+# The converter clocks the comparator in ten bit cycles of sixteen, so the bench does too: the
+# gate of the clock is open for the first ten cycles of each conversion.
+DECISIONS_PER_CONVERSION = 10
+CYCLES_PER_CONVERSION = 16
+# Five time constants of the level taps (0.6 pF on the divider's 67 kohm) after a reset. A new
+# code takes its gates' charge from the taps: setting the largest segment pulled the upper and
+# lower taps 5 mV together, which was back within 0.2 mV of the clocked pattern 50 ns later
+# (schematic at typical), so a new code is given 60 ns.
+TAP_TIME_CONSTANT_NS = 40.0
+SETTLE_AFTER_RESET_NS = 5 * TAP_TIME_CONSTANT_NS
+SETTLE_AFTER_CODE_NS = 60.0
 MARKER = "chows-command-done"
 VALUE = re.compile(r"^\s*([\w\[\]()-]+)\s*=\s*([-+0-9.eE]+)\s*$")
 # Warnings such as a failed gmin stepping that source stepping then mends are not failures.
@@ -36,14 +48,21 @@ xsource_n source_n inn 0 rppd w=2u l=0.5u
 xtop_p inp 0 cap_cmim w=46u l=46u
 xtop_n inn 0 cap_cmim w=46u l=46u
 
-* clock and trim pins from kit buffers on the bench supply
+* bit clock and trim pins from kit buffers on the bench supply
 vclock clock_source 0 pulse(0 {{vdd}} {delay}n 100p 100p {high}n {period}n)
-xclock clk clock_source bench 0 sg13g2_buf_4
+xclock clkb clock_source bench 0 sg13g2_buf_4
 {trim_pins}
+
+* comparator clock gated as by the controller, with its wire
+venable enable_source 0 pulse(0 {{vdd}} 0.5n 100p 100p {enable}n {conversion}n)
+xenable enable enable_source bench 0 sg13g2_buf_1
+xgate clk clkb enable bench 0 sg13g2_lgcp_1
+xclock_wire clk 0 cparasitic c=15f
 
 xdut inp inn clk trim5 trim4 trim3 trim2 trim1 trim0 dec vref vdd 0 comparator
 xcapture capture_q capture_qn clk_n dec bench bench 0 sg13g2_dfrbp_1
 xclock_n clk_n clk bench 0 sg13g2_inv_1
+.save v(dec)
 """
 
 
@@ -52,8 +71,12 @@ def bench_text(header, netlist):
         f"vtrim{k} trim_source{k} 0 {{t{k}*vdd}}\nxtrim{k} trim{k} trim_source{k} bench 0 sg13g2_buf_1"
         for k in reversed(range(6))
     )
+    conversion = CYCLES_PER_CONVERSION * BIT_PERIOD_NS
+    # the gate closes in the low phase after the last decision of a conversion
+    enable = DECISIONS_PER_CONVERSION * BIT_PERIOD_NS
     body = BENCH.format(
-        delay=BIT_PERIOD_NS / 2, high=BIT_PERIOD_NS / 2 - 0.1, period=BIT_PERIOD_NS, trim_pins=trim_pins
+        delay=BIT_PERIOD_NS / 2, high=BIT_PERIOD_NS / 2 - 0.1, period=BIT_PERIOD_NS, trim_pins=trim_pins,
+        enable=enable, conversion=conversion,
     )
     cells = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     return f"comparator trim bench\n.include {header}\n.include {netlist}\n.include {cells}\n{body}.end\n"
@@ -61,7 +84,15 @@ def bench_text(header, netlist):
 
 def read_time(decision):
     """Time at which decision k (0 for the high phase after the first rising edge) is read."""
-    return (decision + 1) * BIT_PERIOD_NS + READ_AFTER_FALL_NS
+    conversion, index = divmod(decision, DECISIONS_PER_CONVERSION)
+    cycle = conversion * CYCLES_PER_CONVERSION + index
+    return (cycle + 1) * BIT_PERIOD_NS + READ_AFTER_FALL_NS
+
+
+def decisions_within(ns):
+    """Decisions of the gated clock that take at least ns."""
+    conversion_ns = CYCLES_PER_CONVERSION * BIT_PERIOD_NS
+    return math.ceil(ns / conversion_ns * DECISIONS_PER_CONVERSION)
 
 
 def parse_value(lines, name):
@@ -82,11 +113,12 @@ def parse_value(lines, name):
 class Ngspice(Comparator):
     """The comparator and trim pair of the signoff netlist, at the corner of the header.
 
-    One transient runs on while only the input moves. It is paused just after each
-    decision, the decision is read and the inputs are altered for the next one, so no
-    cycle is spent on settling. A new trim code or new conditions need a reset and a new
-    operating point, and the first decision after it is not read. transient_ns counts the
-    simulated time, which the bench keeps under its budget.
+    One transient runs on while the inputs and the trim pins move. It is paused just after
+    each decision, the decision is read and the inputs are altered for the next one. A new
+    code is set on the pins without a reset and the taps settle before the next read. New
+    conditions need a reset and a new operating point, after which the bias and the taps
+    settle longer. transient_ns counts the simulated time, which the bench keeps under its
+    budget, and settling_decisions the decisions that were not read.
     """
 
     def __init__(self, folder, header, netlist, vdd, temp, command=("ngspice", "-p")):
@@ -96,8 +128,10 @@ class Ngspice(Comparator):
         self.temp = temp
         self.transient_ns = 0.0
         self.resets = 0
+        self.settling_decisions = 0
         self.code = None
         self.decision = None
+        self.read_ns = 0.0
         self.started = False
         self.step = "200p"
         deck = self.folder / "trim_bench.sp"
@@ -119,8 +153,12 @@ class Ngspice(Comparator):
             raise RuntimeError(f"ngspice could not load the bench; see {self.log.name}")
 
     def _send(self, command):
-        self.process.stdin.write(f"{command}\necho {MARKER}\n")
-        self.process.stdin.flush()
+        # ngspice that has already ended closes the pipe, which counts as ending here too
+        try:
+            self.process.stdin.write(f"{command}\necho {MARKER}\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise RuntimeError(f"ngspice ended before '{command}'; see {self.log.name}") from None
         lines = []
         for line in self.process.stdout:
             self.log.write(line)
@@ -139,11 +177,14 @@ class Ngspice(Comparator):
         self._send(f"alter vinp dc={common_mode + half:.9g}")
         self._send(f"alter vinn dc={common_mode - half:.9g}")
 
+    @staticmethod
+    def _bits(code):
+        sign, magnitude = divmod(code, 32)
+        return [(magnitude >> k) & 1 for k in range(5)] + [sign]
+
     def _restart(self, code, differential_mv, common_mode):
         # alterparam takes one parameter a command and ignores the rest of the line
-        sign, magnitude = divmod(code, 32)
-        bits = [(magnitude >> k) & 1 for k in range(5)] + [sign]
-        for k, bit in enumerate(bits):
+        for k, bit in enumerate(self._bits(code)):
             self._send(f"alterparam t{k}={bit}")
         self._send(f"alterparam vdd={self.vdd}")
         self._send("reset")
@@ -152,8 +193,22 @@ class Ngspice(Comparator):
         self._inputs(differential_mv, common_mode)
         self.code = code
         self.decision = -1
+        self.read_ns = 0.0
         self.resets += 1
         self.started = False
+        self._settle(SETTLE_AFTER_RESET_NS)
+
+    def _set_code(self, code):
+        for k, bit in enumerate(self._bits(code)):
+            self._send(f"alter vtrim{k} dc={bit * self.vdd:.9g}")
+        self.code = code
+        self._settle(SETTLE_AFTER_CODE_NS)
+
+    def _settle(self, ns):
+        count = decisions_within(ns)
+        for _ in range(count):
+            self._advance()
+        self.settling_decisions += count
 
     def _advance(self):
         """Run on to the next decision and read it."""
@@ -167,16 +222,18 @@ class Ngspice(Comparator):
             raise RuntimeError("transient failed: " + "".join(answer[-3:]).strip())
         if not any(STOPPED.search(line) for line in answer):
             raise RuntimeError(f"the transient ended before {at:.2f} ns; see {self.log.name}")
-        self.transient_ns += BIT_PERIOD_NS if self.decision else read_time(0)
+        self.transient_ns += at - self.read_ns
+        self.read_ns = at
         self._send("let last = length(time) - 1")
         return parse_value(self._send("print v(dec)[last]"), "v(dec)[last]")
 
     def _decisions(self, code, differential_mv, common_mode, count):
-        if self.decision is None or code != self.code:
+        if self.decision is None:
             self._restart(code, differential_mv, common_mode)
-            self._advance()
         else:
             self._inputs(differential_mv, common_mode)
+            if code != self.code:
+                self._set_code(code)
         return [self._advance() for _ in range(count)]
 
     def ones(self, code, differential_mv, common_mode, count):

@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before design work by reading the specification and the plan; nothing was
 simulated in the review. A second reading of the plan added three cases, listed after the first
-twelve, and a review of the revised trim pair added five more (16 to 20). Each finding below names the failing case, its severity, the fix now in the design, and the
+twelve, and a review of the revised trim pair added five more (16 to 20). After the comparator was
+first drawn, a review of the drawn block and of the converter's evidence added eight more (21 to
+28). Each finding below names the failing case, its severity, the fix now in the design, and the
 test or run that covers it.
 
 .. list-table::
@@ -150,4 +152,68 @@ test or run that covers it.
        half a step.
      - residual_offset over 20 seeds, trim_range under make mismatch, tests/test_trim.py
        (nearer code both ways, an uneven carry step).
-
+   * - 21
+     - The first layout gave every net a track in each row and a spine over the rows, which put
+       about 100 fF of wiring on dip and din and made the block 20,911 um2. The decision at 1 mV
+       took 2.73 ns at ss_1v08_0c (extracted).
+     - serious
+     - The block is drawn again as a hand floorplan with written coordinates, a symmetric
+       two-by-two pair in 16 fingers a side, and budgets on the critical nets and the area,
+       which the wiring bench prints as rows of the project's own.
+     - decision_time (extracted, both configurations, every corner and the crossings), the
+       wiring rows of signoff/comparator.toml.
+   * - 22
+     - The bench clocked the comparator from sg13g2_buf_4 and loaded dec with one flip-flop,
+       while the macro drives its clock from sg13g2_lgcp_1 and dec fans out into the controller.
+     - serious
+     - An inverter pair inside the comparator buffers its clock. The decision, regeneration and
+       trim benches clock it through sg13g2_lgcp_1 and 15 fF, and load dec with the four kit-cell
+       inputs that it drives in the synthesised controller plus 8 fF. The flow's constraints take
+       24 fF on comp_clk and dec valid 1.9 ns after the gate.
+     - decision_time, flow_setup_slack.
+   * - 23
+     - The trim's 7 to 8 and 15 to 16 carries were 3.5 mV at ss_1v08_0c, so an offset between
+       their flip points kept up to 2.2 mV after the nearer-code step.
+     - serious
+     - A one-segment bench found the shared trim tail's compression. Each segment has a tail of
+       its own and the shift-line switches are 32 um. trim_range prints worst_residual_mv, half
+       the largest gap between adjacent codes plus the held code's drift, as a row of the
+       project's own.
+     - worst_residual (trim_range at every corner), benches/trim_segments.py.
+   * - 24
+     - dc16 ran without mismatch, where the procedure sets code 0, so no converter bench had
+       converted with a nonzero trim code.
+     - serious
+     - dc_linearity, gain_error and model_agreement run on two mismatch draws a corner, with the
+       code that the procedure sets.
+     - dc_linearity, model_agreement (dc16, six runs).
+   * - 25
+     - The model decided by threshold alone, while an input too small to regenerate within the
+       high phase leaves the set-reset latch holding the previous decision.
+     - serious
+     - benches/regeneration.sp measures the decision time at 1, 0.1 and 0.01 mV beyond the flip
+       point and prints the regeneration time constant and the unresolved level, and the model
+       holds the previous decision below that level.
+     - sndr (model bench at ss_1v08_0c, which runs the regeneration deck), tests/test_model.py.
+   * - 26
+     - The tail bias node was held by a capacitor to vdd, which the controller switches, and the
+       tail current is weakest at slow and cold.
+     - serious
+     - The bias is decoupled by 0.5 pF of cap_cmim to vss, and the input pair's tail carries three
+       times the first cut's current, which costs no energy in an integrating first stage.
+     - decision_time at ss_1v08_0c and the crossings.
+   * - 27
+     - The trim bench restarted from an operating point for each code and read after one
+       decision, and clocked the comparator in every cycle, and the procedure's bisection was
+       never tested under noise.
+     - serious
+     - The bench changes codes without a reset and gives each new code 60 ns of settling, and 200
+       ns after a reset. It clocks the comparator ten cycles in sixteen through sg13g2_lgcp_1.
+       The bisection is tested with the noisy stand-in.
+     - residual_offset, tests/test_trim.py.
+   * - 28
+     - make tt failed on a clean clone, because the convert bench simulates the extracted
+       comparator, which make tt did not build.
+     - minor
+     - make tt builds the layout and its extraction first.
+     - make tt on a clean clone.

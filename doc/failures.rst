@@ -202,3 +202,79 @@ A block deck of the model that started the core in track with ±0.225 V across i
 operating point at typical for one mismatch draw: gmin stepping, source stepping and the transient
 fallback all failed. Started at the common mode, the same deck converged at once, so the model's
 step deck now samples the common mode first and moves the inputs apart during the first hold.
+
+Trim carries compressed by a shared tail
+----------------------------------------
+
+With one clocked tail for the whole trim pair, the set segments drew current away from the rest,
+so the steps fell from 1.7 mV near zero trim to 0.6 mV at full trim at ss_1v08_0c, and the 7 to 8
+and 15 to 16 carries reached 3.5 mV (trim_range, extracted). benches/trim_segments.py, which sets
+one segment at a time, showed each segment weaker the more units were set beside it. Each segment
+now has a tail of its own, sized as its units (trim_source0 to trim_source4), on a shared foot.
+That left 6 % of compression, which came from the drop across the 8 um switches on the shift
+lines; at 32 um it fell to 1 % or less. Segment 0 was still about 10 % weak until each pair of
+its tail fingers shared one drain, which gives every segment the same tail-node capacitance per
+unit (schematic with the wiring budgets, ss_1v08_0c).
+
+Clock switch above the tail source
+----------------------------------
+
+Putting the clocked switch above each tail's current source, so that the source stays in
+saturation through reset, gave 1.24 ns at ss_1v08_0c but tripled the full-trim shift between
+common modes of 0.600 and 0.573 V (6.25 mV), because the pair's source node then dumps a charge
+that depends on the common mode. The switch stays at the foot (decision and trim_range,
+schematic with the wiring budgets).
+
+Trim range short at a 100 mV level step
+---------------------------------------
+
+With the per-segment tails the span at a 100 mV difference between the upper and lower taps was
+29.97 mV at tt_1v20_27c, under the 30 mV limit. The taps are now 105 mV apart (trim_range,
+schematic with the wiring budgets).
+
+Regeneration read from a fresh operating point
+----------------------------------------------
+
+The first regeneration deck started each trial from a fresh operating point and left the first
+decision unresolved at ss_1v08_0c. The deck now runs one transient with four decisions of warm-up
+and moves its inputs in the low phase, as the converter does.
+
+Planted decision fault too weak
+-------------------------------
+
+The first candidates for a fault caught by decision_time stayed within 2.1 ns at ss_1v08_0c: the
+clock buffer's output stage at a tenth of its width (1.63 ns), the foot with one finger (1.89 ns),
+the input tail with two fingers (2.04 ns, because the trim tails still carry current) and the
+latch PMOS at a tenth (2.08 ns). The bias diode drawn with ten fingers in place of one starves
+every tail and gave 3.07 ns, so it is the planted fault.
+
+Resistor lengths cut by integer division
+----------------------------------------
+
+The layout script drew the bias resistor 180 um long in place of 192 um, because Tcl divided the
+length by the bar count as integers. The division is now in floating point.
+
+One-bar resistor heads without an index
+---------------------------------------
+
+Magic labels the heads of a one-bar rppd R1 and R2 with no index, so the taps of the short
+divider resistors stayed unconnected and LVS failed. The resistor procedure reads both label forms.
+
+EXTBlock gaps between resistors
+-------------------------------
+
+Once layout/extblock.py added EXTBlock round each rppd, neighbouring resistors broke EXTB.b, so
+the gaps between their bars are now 0.8 um.
+
+Trim tail halves left unjoined
+------------------------------
+
+LVS found the left and right halves of each segment's trim tail apart, since the rows joined them
+on neither side. A Metal4 strap now joins each segment across the tail rows.
+
+Dead ngspice seen as a broken pipe
+----------------------------------
+
+tests/test_trim.py failed about one run in eight with a BrokenPipeError, because the stand-in for a
+dead ngspice could end before the first command was written. The ngspice back end now reports a
+closed pipe as ngspice having ended.

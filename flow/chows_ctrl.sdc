@@ -15,12 +15,17 @@ set_timing_derate -late 1.05
 # drivers and loads
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.010 [all_outputs]
+# The comparator's clock pin took 8.3 fF at typical (7.9 fF at ss_1v08_0c), measured as the
+# charge of a rising edge in a copy of the decision bench, and its wire is 15 fF.
+set_load 0.024 [get_ports comp_clk]
 
 # comparator decision
-# dec counts from the comparator's clock, the gated copy of clkb, and is valid 2.4 ns after
-# it rises (2.0 ns decision at 1 mV, then the set-reset latch). It holds until the next
-# decision starts, which takes at least 0.3 ns.
-set_input_delay -clock clkb -reference_pin [get_pins comp_gate/GCLK] -max 2.4 [get_ports dec]
+# dec counts from the comparator's clock, the gated copy of clkb. The decision bench gave dec
+# 1.50 ns after that clock at 1 mV and ss_1v08_0c, on the schematic with the hand layout's
+# wiring budgets, with the set-reset latch and the controller's load on dec. 0.4 ns is kept
+# for wiring beyond the budgets and for inputs below 1 mV. dec holds until the next decision
+# starts, which takes at least 0.3 ns.
+set_input_delay -clock clkb -reference_pin [get_pins comp_gate/GCLK] -max 1.9 [get_ports dec]
 set_input_delay -clock clkb -reference_pin [get_pins comp_gate/GCLK] -min 0.3 [get_ports dec]
 
 # polarity

@@ -7,7 +7,7 @@ import klayout.lay as lay
 
 gds = globals().get("gds", "build/layout/comparator.gds")
 png = globals().get("png", "doc/comparator_layout.png")
-width = int(globals().get("width", "1200"))
+width = int(globals().get("width", "900"))
 area = globals().get("box", "")
 
 if not os.path.isfile(gds):

@@ -1,6 +1,6 @@
 import pytest
 
-from chows import flow_report
+from benches import flow_report
 
 CASES = flow_report.Path(__file__).parent / "cases" / "flow"
 SLOW = CASES / "timing_slow.rpt"

@@ -1,6 +1,6 @@
 import pytest
 
-from chows import logic
+from benches import logic
 
 CASES = logic.Path(__file__).parent / "cases" / "logic"
 

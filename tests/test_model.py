@@ -1,3 +1,4 @@
+import dataclasses
 import json
 import math
 
@@ -256,3 +257,60 @@ def test_spectrum_gives_one_sndr_an_instance():
     result = model.spectrum(ideal(unit_sigma=0.005), 4.9e6, np.random.default_rng(9), instances=3, samples=1024)
     assert result.sndr_db.shape == (3,)
     assert np.all(result.sndr_db > 55)
+
+
+# late decisions
+
+def test_unresolved_polarity_keeps_the_previous_conversions_last_decision():
+    # +0.300 V ends on a 0 decision, so a polarity 0.5 uV above the flip point is held at 0
+    assert codes(ideal(unresolved_uv=10.0), [0.300, 0.5e-6]) == [682, 511]
+    assert codes(ideal(unresolved_uv=10.0), [-0.300, 0.5e-6]) == [341, 512]
+    assert codes(ideal(unresolved_uv=0.1), [0.300, 0.5e-6]) == [682, 512]
+
+
+def test_unresolved_bit_keeps_the_decision_before_it():
+    # the last decision of 1 LSB + 0.5 uV sees 0.5 uV and keeps the 0 before it
+    volts = LSB + 0.5e-6
+    assert codes(ideal(), [volts]) == [513]
+    converter = model.Converter(ideal(unresolved_uv=10.0), np.random.default_rng(1))
+    assert converter.convert(np.array([volts]))[0].tolist() == [512]
+    assert converter.held_share == pytest.approx(0.1)
+
+
+def test_zero_level_gives_the_threshold_codes():
+    rng = np.random.default_rng(5)
+    inputs = rng.uniform(-0.85, 0.85, 2000)
+    noisy = ideal(noise_mv=0.3, offset_window_mv=0.4, offset_monotonic_mv=-0.2)
+    plain = model.Converter(noisy, np.random.default_rng(1))
+    expected = plain.convert(inputs, np.random.default_rng(2))[0]
+    again = model.Converter(dataclasses.replace(noisy, unresolved_uv=0.0), np.random.default_rng(1))
+    assert again.convert(inputs, np.random.default_rng(2))[0].tolist() == expected.tolist()
+    assert again.held_share == 0.0
+    assert codes(ideal(unresolved_uv=0.0), [0.300, 0.5e-6]) == [682, 512]
+
+
+def test_held_share_counts_every_decision():
+    # Only the polarity of a zero input is within 0.5 mV of its flip point. Code 511 ends on a 1
+    # and 512 on a 0, so each conversion takes the other polarity from the one before it.
+    converter = model.Converter(ideal(unresolved_uv=500.0), np.random.default_rng(1))
+    assert converter.convert(np.zeros(4))[0].tolist() == [511, 512, 511, 512]
+    assert converter.held_share == pytest.approx(0.1)
+    converter.convert(np.full(4, 0.3))
+    assert converter.held_share == 0.0
+
+
+@pytest.mark.parametrize("level", [float("nan"), float("inf"), -1.0, "12"])
+def test_garbled_unresolved_level_fails(level):
+    with pytest.raises(ValueError):
+        ideal(unresolved_uv=level)
+
+
+def test_regeneration_figures_missing_or_garbled_fail():
+    from benches import model_blocks
+
+    assert model_blocks._figures("tau_ps = 41.5\nunresolved_uv = 2.5\n", ["tau_ps", "unresolved_uv"], "regeneration.sp") == {
+        "tau_ps": 41.5, "unresolved_uv": 2.5}
+    with pytest.raises(SystemExit):
+        model_blocks._figures("tau_ps = 41.5\n", ["tau_ps", "unresolved_uv"], "regeneration.sp")
+    with pytest.raises(SystemExit):
+        model_blocks._figures("tau_ps = 41.5\nunresolved_uv = nan\n", ["tau_ps", "unresolved_uv"], "regeneration.sp")

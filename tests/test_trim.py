@@ -142,6 +142,42 @@ def test_residual_takes_the_worse_common_mode_either_way():
     assert held.residual_mv == pytest.approx(abs(held.flip_points_mv[1]), abs=1e-9)
 
 
+# the bisection under noise
+# 0.13 mV rms is the comparator's .noise estimate at ss_1v08_0c.
+
+NOISE_MV = 0.13
+
+
+def test_bisection_of_single_decisions_under_noise():
+    errors = []
+    for seed in range(50):
+        comparator = trim.StandIn(3.0, step_mv=1.0, noise_mv=NOISE_MV, seed=seed)
+        errors.append(trim.flip_point(comparator, 0, 0.6, 0.0, 1.95) + 3.0)
+    assert max(abs(error) for error in errors) < 3 * NOISE_MV
+    assert abs(sum(errors) / len(errors)) < 0.05
+
+
+def test_bisection_by_majority_narrows_the_noise():
+    errors = []
+    for seed in range(50):
+        comparator = trim.StandIn(-4.4, step_mv=1.0, noise_mv=NOISE_MV, seed=seed)
+        errors.append(trim.flip_point(comparator, 32, 0.6, 0.0, 1.95, count=trim.DECISIONS) - 4.4)
+    assert max(abs(error) for error in errors) < NOISE_MV
+    assert abs(sum(errors) / len(errors)) < 0.03
+
+
+def test_production_under_noise_keeps_about_half_a_step():
+    # noise can make the procedure keep the farther code where both are near half a step
+    worst = 0.0
+    for seed in range(50):
+        offset_mv = -12.0 + 24.0 * ((seed * 0.618) % 1.0)
+        comparator = trim.StandIn(offset_mv, step_mv=1.2, noise_mv=NOISE_MV, seed=seed)
+        found = trim.production(comparator)
+        worst = max(worst, abs(comparator.threshold_mv(found.code, 0.6)))
+        assert found.flip_points_mv[found.code] == pytest.approx(comparator.threshold_mv(found.code, 0.6), abs=3 * NOISE_MV)
+    assert 0.5 < worst < 0.6 + 2 * NOISE_MV
+
+
 def test_uneven_carry_step_is_seen():
     # a 2.2 mV step from 15 to 16 leaves up to 1.1 mV even with the nearer code
     steps = [1.0] * 15 + [2.2] + [1.0] * 15
@@ -181,6 +217,21 @@ def test_mended_operating_point_is_no_failure():
 def test_decisions_are_read_after_each_falling_edge():
     assert spice.read_time(0) == pytest.approx(6.45)
     assert spice.read_time(3) - spice.read_time(2) == pytest.approx(spice.BIT_PERIOD_NS)
+
+
+def test_six_cycles_of_each_conversion_have_no_decision():
+    assert spice.read_time(10) - spice.read_time(9) == pytest.approx(7 * spice.BIT_PERIOD_NS)
+    assert spice.read_time(10) == pytest.approx(100.0 + 6.45)
+    assert spice.read_time(19) - spice.read_time(10) == pytest.approx(9 * spice.BIT_PERIOD_NS)
+
+
+def test_settling_counts_whole_decisions_of_the_gated_clock():
+    # ten decisions take one 100 ns conversion
+    assert spice.decisions_within(100.0) == 10
+    assert spice.decisions_within(200.0) == 20
+    assert spice.decisions_within(140.0) == 14
+    assert spice.decisions_within(141.0) == 15
+    assert spice.read_time(spice.decisions_within(spice.SETTLE_AFTER_RESET_NS)) >= spice.SETTLE_AFTER_RESET_NS
 
 
 def test_dead_ngspice_fails_clearly(tmp_path):

@@ -21,28 +21,48 @@ Full scale is 1.8 Vpp differential with VREF = 0.9 V, so 1 LSB is 1.758 mV.
 
 ## Trim
 
-The trim pair has 1, 2, 4, 8 and 16 units a side, each unit a 0.3 x 0.6 um device at the input
-fingers' W/L of 0.5, with a clocked tail of its own at the input pair's current density. A segment
-whose bit is 0 has both gates at the middle tap of the divider (0.600 V). A set segment has one
-gate at the upper tap and the other at the lower tap, 130 mV apart, in the order that TRIM5 picks,
-so each step is that level difference times a ratio of like devices. The tail bias is fed from
-VREF, so the tail currents do not follow the supply.
+The trim pair has 1, 2, 4, 8 and 16 units a side, each unit a 0.3 x 0.6 um device at W/L 0.5, a
+seventy-second of the input pair's W/L. Each segment has a tail of its own, sized as its units and
+clocked by one shared foot, so that setting one segment does not take current from the others. A
+segment whose bit is 0 has both gates at the middle tap of the divider (0.600 V). A set segment has
+one gate at the upper tap and the other at the lower tap, 105 mV apart, in the order that TRIM5
+picks, through 32 um transmission gates on the shift lines. Each step is therefore that level
+difference times a ratio of like devices. The tail bias is fed from VREF, so the tail currents do
+not follow the supply.
 
 The production procedure runs at 1.2 V and 27 C. It takes the sign from a majority of sixteen
 decisions at zero trim and searches the five magnitude bits from the top, sixteen decisions a bit,
 a tie counting as a flip. The search stops at the largest code that does not flip the comparator,
 so the procedure then measures the flip points of that code and of the next one up by bisection,
-and keeps the nearer. The code is then held at every supply and temperature. The trim bench
-measures the offset before trim and the residual at common modes of 0.600 and 0.573 V with the
-held code.
+and keeps the nearer. The code is then held at every supply and temperature. The trim bench clocks
+the comparator through sg13g2_lgcp_1 in ten cycles of sixteen, as the converter does, changes codes
+without a reset and lets the level taps settle 60 ns after each new code and 200 ns after a reset.
+It measures the offset before trim and the residual at common modes of 0.600 and 0.573 V with the
+held code. trim_range prints the flip point of every code and worst_residual_mv, half the largest
+gap between adjacent codes plus the drift of the held code at the corner, which bounds the residual
+of every offset in range.
+
+## Comparator
+
+The comparator is a double-tail dynamic comparator. Its first stage is the input pair, 10.8 x 0.3 um
+a side in 16 fingers, on a tail current source of 378 uA at typical in series with a clocked foot.
+Its second stage takes dip and din on PMOS drive devices, with a cross-coupled latch above them,
+and a set-reset latch holds the decision through the low phase and drives dec through an inverter.
+An inverter pair inside the block buffers the clock pin, so that the edge on both feet and the
+precharge devices does not depend on the controller's clock gate. The clock pin loads comp_clk with
+8.3 fF at typical. The tail bias comes from a diode fed through rppd from VREF and is decoupled by
+0.5 pF of cap_cmim to vss. The first stage spends C*VDD^2 a decision whatever its current, so the
+tail carries three times the first cut's current to hold the decision time at slow and cold.
 
 ## Layout
 
 The comparator and its trim pair are drawn by layout/comparator.tcl from the kit's Magic device
-generators. The input pair is a two-row common centroid, the trim segments are split in halves
-mirrored about it, every matched row has dummies at both ends, and every row has its own tie.
-The nets of the two sides take tracks and spines in mirrored order. The block measures
-about 21,000 um2.
+generators as a hand floorplan. Each device group sits at coordinates written in the script and
+each net is drawn as a few straps. The core is mirror-symmetric about one vertical axis. The input
+pair is a two-by-two common centroid of four-finger quarters with dummies, the trim halves carry on
+outwards in the same two rows, the tails and feet lie below, and the precharge devices and the
+second stage lie directly above the pair. The switch column and the divider sit at one side, and
+the four MIM capacitors lie over the devices on Metal5 to TopMetal1. Every row has its own tie.
 
 ![comparator layout](doc/comparator_layout.png)
 
@@ -50,7 +70,26 @@ The picture is made by `klayout -zz -r layout/picture.py` from the GDS that `mak
 Magic lists each finger of a generator device as a transistor of its own, so `make extract`
 merges parallel fingers back into the schematic's multi-finger devices
 (layout/merge_fingers.py) and the sign-off configurations simulate that netlist, with every
-extracted capacitor.
+extracted capacitor. `make extract` then prints the block's wiring budgets from that netlist
+(layout/wiring.py), and signoff/comparator.toml holds them as rows of the project's own.
+
+| Figure of the drawn block | Budget | Drawn |
+|---|---|---|
+| wiring on dip, din | at most 10 fF each | 17.04, 17.20 fF |
+| dip and din difference, no balance stub | at most 0.5 fF | 0.16 fF |
+| wiring on outp, outn | at most 5 fF each | 12.20, 12.06 fF |
+| wiring on the tail | at most 15 fF | 38.52 fF |
+| area | at most 3,000 um2 | 6,359 um2 (122.5 x 51.9 um) |
+| aspect ratio | at most 3 | 2.36 |
+| LU.b, farthest N+ point from a tie | at most 20 um | 4.81 um |
+
+Only the balance and the aspect ratio are met. The core with its rails already spans about
+3,390 um2, because the second stage is 33 um wide and the tail rows carry 84 fingers, and the
+static switches add about 1,060 um2. Meeting the area budget needs a smaller core or smaller shift
+switches, and meeting the wiring budgets needs fewer trim fingers beside the pair, which is a
+change of the circuit. The balance matters more than the totals: a few tenths of a fF between dip
+and din, or between outp and outn, made the extracted comparator decide the same way at +1 and
+-1 mV.
 
 ## Results
 
