@@ -212,35 +212,36 @@ ends with an error, as ``make crossings`` does whenever a row is missed.
 Every dac_step row is met. The held error is the switch's charge injection at the end of the track
 phase, which is common to both sides of the converter.
 
-.. list-table:: decision, extracted comparator as drawn
+.. list-table:: decision, extracted comparator, hand floorplan
    :header-rows: 1
 
    * - Corner
      - delay_ns
      - Row
    * - ss_1v32_0c
-     - 2.176
-     - missed
+     - 1.459
+     - met
    * - ss_1v08_85c
-     - 2.311
-     - missed
+     - 1.654
+     - met
    * - ff_1v08_85c
-     - 1.312
+     - 0.969
      - met
    * - ff_1v32_0c
-     - 1.267
+     - 0.868
      - met
    * - ff_wcs_1v20_27c
-     - 1.405
+     - 0.968
      - met
    * - ss_bcs_1v20_27c
-     - 2.029
-     - missed
+     - 1.404
+     - met
 
-The decision figures come from a second run, ``signoff sim crossings/crossings.toml decision`` at
-the six crossings, on the extracted comparator as it is drawn now. Its wiring makes it miss the
-2 ns row with slow devices at every crossing, as it does at ss_1v08_0c (2.73 ns), which
-signoff/pending lists with its three attempts.
+The decision figures come from ``signoff sim -j 6 crossings/crossings.toml decision`` at the six
+crossings, on the extracted comparator as it is now drawn, clocked through sg13g2_lgcp_1 and 15 fF
+with dec loaded by the controller's four gate inputs and 8 fF. The first drawing, routed on tracks
+and spines, missed the 2 ns row at ss_1v32_0c (2.176 ns), ss_1v08_85c (2.311 ns) and
+ss_bcs_1v20_27c (2.029 ns) with a kinder clock and load.
 
 .. list-table:: convert, with the comparator as it stood during the run
    :header-rows: 1

@@ -229,11 +229,12 @@ Coding
 ~~~~~~
 
 The trim pair has five binary segments of 1, 2, 4, 8 and 16 units on each side, each unit a
-0.3 x 0.6 µm device at the input fingers' W/L, with a clocked tail of its own. A divider on VREF
-sets three levels, 0.665, 0.600 and 0.535 V, each decoupled by 1 pF, and draws about 3 µA. Both
-gates of a segment whose bit is 0 sit at the middle level. A segment whose bit is 1 has one gate
-at the upper level and the other at the lower level, in the order that TRIM5 picks, so each step
-is the 130 mV level difference times a ratio of like devices.
+0.3 x 0.6 µm device at W/L 0.5, a seventy-second of the input pair's W/L. Each segment has a tail
+current source of its own, sized as its units, on one clocked foot. A divider on VREF sets three
+levels, 0.6525, 0.600 and 0.5475 V, each decoupled by 0.6 pF, and draws about 3 µA. Both gates of a
+segment whose bit is 0 sit at the middle level. A segment whose bit is 1 has one gate at the upper
+level and the other at the lower level, in the order that TRIM5 picks, so each step is the 105 mV
+level difference times a ratio of like devices.
 
 .. list-table::
    :header-rows: 1
@@ -253,8 +254,10 @@ is the 130 mV level difference times a ratio of like devices.
      - raised by about M steps
 
 TRIM5 = 1 therefore cancels an offset that makes the comparator answer 1 at zero input. The pins
-must be held static while converting. The benches set them before the operating point, so the
-settling of the trim levels after a change of TRIM was not simulated.
+must be held static while converting. After a change of TRIM the level taps must settle for 60 ns
+of clocked conversions before a decision is read. Setting the largest segment pulled the upper and
+lower levels 5 mV together, and 50 ns later they were back within 0.2 mV of their clocked pattern
+(comparator schematic at tt_1v20_27c, one run by hand of the trim bench's deck).
 
 Production procedure
 ~~~~~~~~~~~~~~~~~~~~
