@@ -5,8 +5,8 @@ import resource
 
 import numpy as np
 
-from benches import decks, model_blocks, trim_bench
-from chows import model, sampling
+from benches import decks, model_blocks, sampling, trim_bench
+from chows import model
 
 INSTANCES = 200
 DEFAULT_FREQUENCY_HZ = 4.9e6

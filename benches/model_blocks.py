@@ -5,8 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import decks
-from chows import model, sampling
+from benches import decks, sampling
+from chows import model
 
 BENCHES = Path(__file__).resolve().parent
 MATCHING_UNITS = 256

@@ -278,3 +278,72 @@ Dead ngspice seen as a broken pipe
 tests/test_trim.py failed about one run in eight with a BrokenPipeError, because the stand-in for a
 dead ngspice could end before the first command was written. The ngspice back end now reports a
 closed pipe as ngspice having ended.
+
+Sampler stress after three more attempts
+----------------------------------------
+
+The sampler_stress bench first started in track, where the boost capacitor's charge was free, so
+its operating point had two states and came only from ngspice's transient fallback at
+ss_1v08_0c. It now starts in hold for 5 ns and finds a true operating point at all nine corners
+and crossings. The row still misses at ff_1v32_85c with 1.3235 V. The worst point there is not at
+track start but 130 ns in, where the full-scale input step in hold couples through the switch's
+gate overlap, takes the gate 31 mV below vss for about 0.15 ns, and lets the lift device's gate
+overshoot the boost top by 7 mV through the weak release device. Three changes of the sampler
+were simulated at the three failing corners (ngspice on the decks that signoff wrote, with the
+sampler cell swapped in), and none was kept:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - ff_1v32_85c
+     - ss_1v32_0c
+     - ff_1v32_0c
+   * - as drawn
+     - 1.3235 V
+     - 1.3386 V
+     - 1.3222 V
+   * - discharge and protection devices 2 to 4 um
+     - 1.3322 V
+     - 1.3385 V
+     - 1.3380 V
+   * - boost bottom discharge device 1 to 2 um
+     - 1.3234 V
+     - 1.3365 V
+     - 1.3221 V
+   * - both
+     - 1.3274 V
+     - 1.3301 V
+     - 1.3299 V
+
+Boost bottom pull-down
+----------------------
+
+In track the sampler has a second DC state, with the switch gate low, the lift device's gate held
+at the boost top by the release device and the boost bottom floating. A 0.15/10 um pull-down on
+the boost bottom removed that state, but the whole converter still found no operating point at
+ss_1v08_0c with near full-scale inputs at time zero, and the model's window-step deck then lost
+its operating point on one mismatch draw. The pull-down was taken out. In the failing operating
+point the comparator's set-reset latch also sits between its states (hold and hold_bar at
+0.569 V), and a weak pull-down on hold did not help either.
+
+First hand floorplan of the comparator
+--------------------------------------
+
+The first hand floorplan spread the input pair's 72 fingers of 0.15 um a side over four rows of
+14 um and ran dip and din as parallel Metal2 straps 0.5 um apart. It carried 56.5 fF of wiring on
+dip and 63.9 fF on din, and the 7.4 fF between them gave the extracted comparator an offset of
+several millivolts, so it decided the same way at +1 and -1 mV at ss_1v08_0c. The pair is now 16
+fingers of 0.675 um a side in four-finger quarters, and the core is mirror-symmetric, which
+brought dip and din to 17.0 and 17.2 fF.
+
+Latch outputs unbalanced by the clock strap
+-------------------------------------------
+
+With dip and din balanced to 0.3 fF the extracted comparator still decided high at both +1 and
+-1 mV at ss_1v08_0c. outp and outn differed by 1.5 fF, because the clock's Metal4 ran beside outn
+only. Runs by hand of the bench with each net's extracted capacitors removed showed outp and outn
+to be the cause. outp's Metal4 now runs on as far as outn's and the clock crosses over the top on
+Metal5. Routing the clock up the centre line instead put 0.12 fF more on din than on dip, which
+failed again. The bias capacitor's plate over one din row and a vref strap near outn each moved
+the balance by a tenth of a femtofarad, so both were placed to keep it.

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from benches import model_blocks
-from chows import sampling
+from benches import sampling
 
 
 def coherent_phases(count=32, frequency=4.9e6, nominal=100e-9):

@@ -259,8 +259,8 @@ them as the specification states them, and it alone judges them.
 | layout/ | the comparator's Magic script, the LU.b script, the finger merge and the picture script |
 | rtl/ | the controller in SystemVerilog |
 | syn/ | the Yosys script and the netlist writer for the kit-cell controller |
-| benches/ | ngspice decks, the pieces they share and the command benches in Python |
-| chows/ | the trim procedure, its ngspice back end, the error-and-noise model and the measurements |
+| benches/ | ngspice decks, the pieces they share, the command benches in Python and their helpers (block measurements, the Icarus runner, the flow report reader) |
+| chows/ | the trim procedure, its ngspice back end, the error-and-noise model and the code measurements |
 | tb/ | the controller's self-checking Icarus bench and its reset test |
 | flow/ | the OpenROAD flow script, its configuration, constraints and corner timing |
 | tests/ | unit tests, with planted faults in tests/faults |
