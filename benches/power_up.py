@@ -15,27 +15,7 @@ GAIN_BAND = 0.06
 
 def timed_codes(path, threshold):
     """Time of each DRDY rise and the code read 0.5 ns after it."""
-    try:
-        table = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise ValueError(f"cannot read the conversion record {path}: {error}") from None
-    if table.shape[1] != 22 or table.shape[0] < 2:
-        raise ValueError(f"{path} must hold 11 time and value pairs (drdy, dout9 to dout0)")
-    time = table[:, 0]
-    if np.any(np.diff(time) < 0):
-        raise ValueError(f"{path}: time runs backwards")
-    values = table[:, 1::2]
-    high = values[:, 0] > threshold
-    read = []
-    for index in np.nonzero(~high[:-1] & high[1:])[0] + 1:
-        at = time[index] + 0.5e-9
-        if at > time[-1]:
-            break
-        code = 0
-        for column in range(1, 11):
-            code = code * 2 + (1 if np.interp(at, time, values[:, column]) > threshold else 0)
-        read.append((time[index], code))
-    return read
+    return measure.read_timed_codes(path, threshold)
 
 
 def code_error(volts, codes):

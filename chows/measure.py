@@ -47,8 +47,8 @@ def gain_error_pct(inputs, codes, lsb_volts=LSB_VOLTS):
     return (slope * lsb_volts - 1.0) * 100.0
 
 
-def read_codes(path, threshold):
-    """Codes at each DRDY rise from a wrdata file.
+def read_timed_codes(path, threshold):
+    """Time of each DRDY rise and the code read 0.5 ns after it, from a wrdata file.
 
     The file holds time and value pairs for drdy then dout9 down to dout0, as ngspice's
     wrdata writes them. DOUT is stable from the DRDY rise on, so it is read 0.5 ns after it.
@@ -64,15 +64,18 @@ def read_codes(path, threshold):
         raise ValueError(f"{path}: time runs backwards")
     values = table[:, 1::2]
     high = values[:, 0] > threshold
-    rises = np.nonzero(~high[:-1] & high[1:])[0] + 1
-    codes = []
-    for index in rises:
+    read = []
+    for index in np.nonzero(~high[:-1] & high[1:])[0] + 1:
         at = time[index] + 0.5e-9
         if at > time[-1]:
             break
-        row = [np.interp(at, time, values[:, column]) for column in range(1, 11)]
         code = 0
-        for level in row:
-            code = code * 2 + (1 if level > threshold else 0)
-        codes.append(code)
-    return codes
+        for column in range(1, 11):
+            code = code * 2 + (1 if np.interp(at, time, values[:, column]) > threshold else 0)
+        read.append((time[index], code))
+    return read
+
+
+def read_codes(path, threshold):
+    """Codes at each DRDY rise from a wrdata file."""
+    return [code for _, code in read_timed_codes(path, threshold)]

@@ -92,9 +92,13 @@ Benches and rows
 Results
 -------
 
-Every figure below is from one run of ``make crossings`` (``signoff sim -j 3``) on schematics,
-with the sampler, DAC and drivers as they now stand and the comparator while it was being rebuilt. The run
-ends with an error, as ``make crossings`` does whenever a row is missed.
+The sampler_stress and dac_step figures below come from the first run of ``make crossings``
+(``signoff sim -j 3``) on schematics, with the sampler, DAC and drivers as they now stand. The
+sampler_stress bench was run again at each crossing after it was given a start in hold, which
+gives it a true operating point, and read the same figures within 0.2 mV (ss_1v32_0c 1.3386 V,
+ss_1v08_85c 1.1730 V, ff_1v08_85c 1.1176 V, ff_1v32_0c 1.3222 V, ff_wcs_1v20_27c 1.2347 V,
+ss_bcs_1v20_27c 1.2165 V). The decision and convert figures come from runs on the comparator as
+it is now drawn and extracted.
 
 .. list-table:: sampler_stress
    :header-rows: 1
@@ -243,7 +247,7 @@ with dec loaded by the controller's four gate inputs and 8 fF. The first drawing
 and spines, missed the 2 ns row at ss_1v32_0c (2.176 ns), ss_1v08_85c (2.311 ns) and
 ss_bcs_1v20_27c (2.029 ns) with a kinder clock and load.
 
-.. list-table:: convert, with the comparator as it stood during the run
+.. list-table:: convert, extracted comparator, hand floorplan
    :header-rows: 1
 
    * - Corner
@@ -252,39 +256,40 @@ ss_bcs_1v20_27c (2.029 ns) with a kinder clock and load.
      - vdd_power_uw
      - Row
    * - ss_1v32_0c
-     - 0.444
-     - 1.434
-     - 49.9
+     - 0.456
+     - 1.716
+     - 87.7
      - met
    * - ss_1v08_85c
-     - 0.444
-     - 1.434
-     - 35.4
+     - 0.437
+     - 1.695
+     - 65.1
      - met
    * - ff_1v08_85c
-     - 0.437
-     - 1.559
-     - 46.6
+     - 0.507
+     - 1.854
+     - 76.2
      - met
    * - ff_1v32_0c
-     - 0.437
-     - 1.559
-     - 64.8
+     - 0.497
+     - 1.905
+     - 103.0
      - met
    * - ff_wcs_1v20_27c
-     - 0.444
-     - 1.434
-     - 53.5
+     - 0.478
+     - 1.767
+     - 87.1
      - met
    * - ss_bcs_1v20_27c
-     - 0.437
-     - 1.559
-     - 42.0
+     - 0.493
+     - 1.824
+     - 75.0
      - met
 
-Every conversion reads codes 26 or 27 to 996 or 997 for the sixteen inputs from -0.84 to +0.84 V.
-The power is that of the macro's VDD with the RTL controller, so it leaves out the controller's
-kit cells.
+The convert figures come from ``signoff sim -j 6 crossings/crossings.toml convert`` at the six
+crossings, untrimmed and without mismatch. Every conversion reads codes 25 to 998 for the sixteen
+inputs from -0.84 to +0.84 V. The power is that of the macro's VDD with the RTL controller, so it
+leaves out the controller's kit cells.
 
 Misses and what was not run
 ---------------------------
@@ -298,6 +303,6 @@ from a drain at vdd. The bootstrapped switch itself now stays below the limit at
 Before the mend the same bench read 1.3701 V at ff_1v32_85c and 1.4165 V at ss_1v32_0c, both on the
 switch from gate to top plate.
 
-The convert figures stand for the comparator schematic as it was during the first run, before
-its final sizes and before it was drawn, and were not run again on the drawn block, because six
-conversions cost about 80 CPU minutes. No crossing was run with mismatch.
+The dac_step figures stand for the comparator as it was during the first run and were not run
+again on the drawn block. No crossing was run with mismatch. The attempts on the sampler's excess
+are recorded in Design failures, section Sampler stress after three more attempts.
