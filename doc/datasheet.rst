@@ -292,7 +292,41 @@ largest gap between the flip points of adjacent codes plus the drift of a code s
 27 C and held at the corner. That bounds the residual of every offset within the range, not only
 of the drawn seeds.
 
-TRIM_TABLE
+.. list-table:: trim_range (whole run, extracted, no mismatch)
+   :header-rows: 1
+
+   * - Figure
+     - tt_1v20_27c
+     - ss_1v08_0c
+     - ff_1v32_85c
+   * - smaller span
+     - 34.05 mV
+     - 34.63 mV
+     - 33.45 mV
+   * - mean step
+     - 1.10 mV
+     - 1.12 mV
+     - 1.09 mV
+   * - largest step, at the 15 to 16 carry
+     - 3.88 mV
+     - 4.09 mV
+     - 3.84 mV
+   * - full-trim shift change, 0.600 to 0.573 V
+     - 0.91 mV
+     - 1.16 mV
+     - 0.66 mV
+   * - drift of the held code
+     - 0.83 mV
+     - 1.85 mV
+     - 0.77 mV
+   * - worst_residual
+     - 2.77 mV
+     - 3.90 mV
+     - 2.70 mV
+   * - CPU time of the run
+     - 7.47 min
+     - 8.96 min
+     - 8.46 min
 
 On the drawn block the steps are not binary. At ss_1v08_0c the small segments shift the flip point
 by 0.62 (segment 0), 0.73, 0.94, 1.14 and 1.21 mV a unit (segment 4), so the carries into
@@ -300,7 +334,8 @@ magnitudes 8 and 16 are the largest steps, 2.97 and 4.09 mV. On the schematic wi
 wiring budgets added the per-segment tails had brought the largest step to 1.39 mV at
 ss_1v08_0c (Design failures, section Trim carries compressed by a shared tail), so the drawn
 segment tails are the likely cause. worst_residual is a row of the project's own and is missed at
-ss_1v08_0c. The binding residual_offset row is held over the 20 drawn seeds.
+every corner. The binding residual_offset row is held over the 20 drawn seeds, whose offsets before trim fell
+between -4.8 and +6.9 mV, inside the range of the small steps.
 
 Gain error
 ----------
@@ -312,11 +347,12 @@ and the top-plate wiring. The sampled input is not scaled, so the gain from inpu
 does not correct it.
 
 The dc16 bench measures the gain error as the slope of the best-fit line through the sixteen DC
-codes against the ideal slope of 1/LSB. The whole run gave +3.45 %, +3.26 % and +3.79 % at
-tt_1v20_27c, ss_1v08_0c and ff_1v32_85c (schematic with the extracted comparator). Read as Cp
-alone, these put Cp at 106 to 123 fF a side, 3.3 to 3.8 % of Ctot and above the 3 % that the
-design budget allowed, and the full scale at ±0.867 to ±0.872 V. The ±0.84 V test inputs stay
-inside it. The model takes Cp from its own block run at each corner.
+codes against the ideal slope of 1/LSB. The whole run gave +1.77 to +1.78 %, +1.69 to +1.70 %
+and +1.89 to +1.92 % at tt_1v20_27c, ss_1v08_0c and ff_1v32_85c over two mismatch draws a corner
+(schematic with the extracted comparator). Read as Cp alone, these put Cp at 55 to 62 fF a side,
+1.7 to 1.9 % of Ctot and within the 3 % of the design budget, and the full scale at ±0.883 to
+±0.885 V, against 106 to 123 fF with the first drawing of the comparator. The ±0.84 V test
+inputs stay inside the full scale. The model takes Cp from its own block run at each corner.
 
 Error-and-noise model
 ---------------------
@@ -384,6 +420,41 @@ the sixteen DC inputs with the corner's Cp, settling and held trim code, and it 
 transistors within 1 LSB at all three corners. A planted sampler fault, its boost capacitor drawn
 4 µm square, takes the model's SNDR at ss_1v08_0c to 16.6 dB.
 
+Late decisions
+~~~~~~~~~~~~~~
+
+An input too small to regenerate within the 3.125 ns high phase leaves the comparator's set-reset
+latch holding the previous decision. benches/regeneration.sp measures the decision time at 1, 0.1
+and 0.01 mV beyond the comparator's own flip point at both common modes, with the macro's clock
+gate and load, and fits the regeneration time constant from the delay against the logarithm of the
+input. The input below which a decision is not resolved within the high phase follows from it. The
+model holds the previous decision of the same conversion (for the polarity decision, the last one
+of the conversion before) wherever the input beyond the flip point is smaller than that level, and
+the model bench runs the regeneration deck at its corner and sample.
+
+.. list-table:: Regeneration and held decisions (whole run, model bench, extracted comparator)
+   :header-rows: 1
+
+   * - Figure
+     - tt_1v20_27c, three draws
+     - ss_1v08_0c, three draws
+   * - regeneration time constant
+     - 40.7 to 44.0 ps
+     - 143.3 to 334.8 ps
+   * - input not resolved within the high phase
+     - below 1e-17 µV
+     - below 0.035 to 10 µV
+   * - decisions held in the SNDR record
+     - none
+     - 0.0004 to 0.12 %
+   * - worst SNDR over 200 instances
+     - 60.52 to 60.64 dB
+     - 60.33 to 60.67 dB
+
+At typical every input is resolved. At ss_1v08_0c a draw whose comparator regenerates slowly
+leaves inputs within about 10 µV of its flip point unresolved, and about one decision in a
+thousand is then held, which the SNDR does not show.
+
 First conversion after power-up
 -------------------------------
 
@@ -398,9 +469,17 @@ Every converter bench runs one conversion before those that it reads and discard
 and dc16 benches convert zero input first and read the sixteen conversions that follow, the gates
 bench converts zero input first and reads the three that follow, and the dac_step bench takes
 the sampler's power over its second conversion. The conversions that these benches read, from
-the second after power-up on, meet the rows in Results. The benches start from a DC operating
-point, so they do not show how long the trim levels and the comparator's bias take to settle
-while VREF comes up.
+the second after power-up on, meet the rows in Results.
+
+The power_up bench ramps VDD, VREF and the bench supply from 0 V in 20 ns with the inputs held at
++0.84 V, converts three times, cuts the supplies, and ramps them again with the inputs at -0.84 V.
+It holds the codes from the second conversion after each ramp to the settled code, which a row of
+the project's own bounds to 2 LSB. Its start at zero supply converges only through ngspice's
+transient fallback. The whole converter started at time zero in track with a differential input
+of -0.9, +0.84 or +0.9 V finds no operating point at ss_1v08_0c, while tt_1v20_27c and ff_1v32_85c
+converge for every input. In that state the sampler has a second DC solution and the
+comparator's set-reset latch sits between its two states. No change of the circuit that removes
+it is in yet, so the converter benches start with the inputs at the common mode.
 
 RST_N resets only the controller. It sets DOUT to 0, DRDY low and the drivers to the track state,
 and stops the comparator clock. After RST_N rises, the controller starts a conversion at the
@@ -416,18 +495,16 @@ Results
 -------
 
 The figures come from one whole run of ``.ci/run``, both configurations, in a clean clone with an
-empty HOME at the commit that added the model, the controller's benches and the flow (the whole
-run, exit 0, 2,709 s). A second whole run at the next commit gave the same figures. Figures of the comparator and its trim come from its extracted layout, the
-converter figures from the schematic with the extracted comparator in it, and the model's from
-the model with block figures that the model bench simulated at the same corner. A limit is the
-specification's unless the row says it is the project's own. A blank cell is a corner at which
-the row is not held. The rows with mismatch samples are held at the typical corner, or at the
-corners that they name, so dnl and missing_codes are judged at tt_1v20_27c over three samples and
-sndr at ss_1v08_0c over three samples.
+empty HOME at the commit that drew the comparator by hand (commit be9e26b, whose run is described under CPU). Figures of the comparator
+and its trim come from its extracted layout, the converter figures from the schematic with the
+extracted comparator in it, and the model's from the model with block figures that the model bench
+simulated at the same corner. A limit is the specification's unless the row says it is the
+project's own. A blank cell is a corner at which the row is not held, and a row with mismatch
+draws gives the range over them.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 10 11 11 11 13 12 12
+   :widths: 30 12 12 12 12 22
 
    * - Row
      - Limit
@@ -435,192 +512,152 @@ sndr at ss_1v08_0c over three samples.
      - ss_1v08_0c
      - ff_1v32_85c
      - Source
-     - Run
-     - Status
    * - conversion_tt, sixteen DC inputs untrimmed, distance from the best-fit line
      - at most 2 LSB
-     - 0.507 LSB
-     -
-     -
-     - schematic
-     - whole run
-     - met
-   * - dc_linearity, the same after trim
+     - 0.468 LSB
+     - 
+     - 
+     - schematic, extracted comparator
+   * - dc_linearity, the same after the production trim, two draws a corner
      - at most 2 LSB
-     - 0.507 LSB
-     - 0.440 LSB
-     - 0.462 LSB
-     - schematic
-     - whole run
-     - met
-   * - gain_error
+     - 0.482 to 0.525 LSB
+     - 0.437 to 0.541 LSB
+     - 0.529 to 0.588 LSB
+     - schematic, extracted comparator
+   * - gain_error, gain error, two draws a corner
      - reported
-     - +3.45 %
-     - +3.26 %
-     - +3.79 %
-     - schematic
-     - whole run
-     - reported
-   * - model_agreement, sixteen DC codes, model against transistors
+     - 1.771 to 1.78 %
+     - 1.69 to 1.695 %
+     - 1.891 to 1.917 %
+     - schematic, extracted comparator
+   * - model_agreement, sixteen DC codes, model against transistors, two draws a corner
      - at most 1 LSB
-     - 1 LSB
-     - 1 LSB
-     - 1 LSB
+     - 2 to 3 LSB
+     - 2 LSB
+     - 3 to 4 LSB
      - model and schematic
-     - whole run
-     - met
    * - gate_level_tt, kit-cell controller against RTL, three DC inputs
      - at most 1 LSB
      - 0 LSB
-     -
-     -
-     - schematic
-     - whole run
-     - met
+     - 
+     - 
+     - schematic, extracted comparator
    * - power, VDD with the controller
      - at most 300 µW
-     - 183.8 µW
-     -
-     -
-     - schematic
-     - whole run
-     - met
+     - 180.3 µW
+     - 
+     - 
+     - schematic, extracted comparator
    * - residual_offset, held code, worst of 20 seeds
      - at most 1.5 mV
-     - 0.807 mV
-     - 1.275 mV
-     - 0.939 mV
+     - 0.056 to 0.909 mV
+     - 0.076 to 1.122 mV
+     - 0.137 to 0.899 mV
      - extracted
-     - whole run
-     - met
-   * - residual_offset_stretch
+   * - residual_offset_stretch, the same
      - at most 0.75 mV
-     - 0.807 mV
-     - 1.275 mV
-     - 0.939 mV
+     - 0.056 to 0.909 mV
+     - 0.076 to 1.122 mV
+     - 0.137 to 0.899 mV
      - extracted
-     - whole run
-     - stretch, 9 of 60 seeds above
    * - offset_before_trim, 20 seeds
      - reported
-     - −9.3 to +5.8 mV
-     - −9.0 to +6.8 mV
-     - −9.3 to +5.9 mV
+     - -4.177 to 6.268 mV
+     - -3.999 to 5.68 mV
+     - -4.844 to 6.922 mV
      - extracted
-     - whole run
-     - reported
    * - trim_range, smaller span
      - at least 30 mV
-     - 40.0 mV
-     - 38.3 mV
-     - 40.1 mV
+     - 34.05 mV
+     - 34.63 mV
+     - 33.45 mV
      - extracted
-     - whole run
-     - met
-   * - decision_time at 1 mV
+   * - worst_residual, half the largest gap plus the held code's drift (own row)
+     - at most 1.5 mV
+     - 2.767 mV
+     - 3.895 mV
+     - 2.695 mV
+     - extracted
+   * - decision_time, at 1 mV, lgcp_1 clock and the controller's load
      - at most 2 ns
-     - 1.65 ns
-     - 2.73 ns
-     - 1.19 ns
+     - 1.146 to 1.147 ns
+     - 1.95 to 1.951 ns
+     - 0.83 to 0.833 ns
      - extracted
-     - whole run
-     - missed at ss_1v08_0c
-   * - decision_time, comparator configuration
-     - at most 2 ns
-     - 1.65 ns
-     - 2.74 ns
-     - 1.19 ns
-     - extracted
-     - whole run
-     - missed at ss_1v08_0c
    * - dnl, worst of 200 DAC instances
      - at most 0.8 LSB
-     - 0.469 LSB
-     -
-     -
+     - 0.369 to 0.422 LSB
+     - 
+     - 
      - model
-     - whole run
-     - met
-   * - missing_codes, the same 200 instances
-     - 0 codes
+   * - missing_codes, the same instances
      - 0
-     -
-     -
+     - 0
+     - 
+     - 
      - model
-     - whole run
-     - met
-   * - sndr at 4.9 MHz, comparator noise from .noise
+   * - sndr, at 4.9 MHz, worst of 200 instances
      - at least 57 dB
-     -
-     - 60.53 dB
-     -
+     - 
+     - 60.33 to 60.67 dB
+     - 
      - model
-     - whole run
-     - met
-   * - sndr_stretch
+   * - sndr_stretch, the same
      - at least 59 dB
-     -
-     - 60.53 dB
-     -
+     - 
+     - 60.33 to 60.67 dB
+     - 
      - model
-     - whole run
-     - met, stretch
-   * - logic_bench, failed cases of the controller's self-checking bench
-     - 0 cases
-     - 0 of 5,340
-     -
-     -
-     - RTL in Icarus
-     - whole run
-     - met
-   * - logic_reset, controller outputs unknown after reset
-     - 0 bits
-     - 0 bits after 25 resets
-     -
-     -
-     - RTL in Icarus
-     - whole run
-     - met
-   * - flow_violations, routing and DRC markers
-     - 0 markers
+   * - logic_bench, failed cases
      - 0
-     -
-     -
-     - routed controller, OpenROAD
-     - whole run
-     - met
-   * - flow_setup_slack, slow and fast corners with 5 % derate
+     - 0
+     - 
+     - 
+     - RTL in Icarus
+   * - logic_reset, unknown output bits after 25 resets
+     - 0
+     - 0
+     - 
+     - 
+     - RTL in Icarus
+   * - flow_violations, routing and DRC markers
+     - 0
+     - 0
+     - 
+     - 
+     - routed controller
+   * - flow_setup_slack, slow and fast, 5 % derate
      - at least 0 ns
-     - +0.045 ns
-     -
-     -
-     - routed controller, OpenROAD
-     - whole run
-     - met
-   * - flow_hold_slack, slow and fast corners with 5 % derate
+     - 0.193 ns
+     - 
+     - 
+     - routed controller
+   * - flow_hold_slack, slow and fast, 5 % derate
      - at least 0 ns
-     - +0.129 ns
-     -
-     -
-     - routed controller, OpenROAD
-     - whole run
-     - met
-   * - latchup, farthest N+ point from a substrate tie (project's own row)
-     - at most 20 µm
-     - 3.7 µm
-     -
-     -
-     - drawn layout
-     - whole run
-     - met
-   * - sampler_stress, largest gate voltage lasting 0.2 ns (project's own row)
+     - 0.113 ns
+     - 
+     - 
+     - routed controller
+   * - sampler_stress, largest gate voltage lasting 0.2 ns (own row)
      - at most 1.32 V
-     - 1.223 V
-     - 1.189 V
+     - 1.2240 V
+     - 1.1613 V
      - 1.3235 V
      - schematic
-     - whole run
-     - missed at ff_1v32_85c
+   * - power_up, codes from the second conversion after a ramp (own row)
+     - at most 2 LSB
+     - 0 LSB
+     - 0 LSB
+     - 0 LSB
+     - schematic, extracted comparator
+
+The gates bench draws 180.3 µW from VDD at tt_1v20_27c with the kit-cell controller, and 32.0 µW
+from VREF, which feeds the drivers' last stage, the trim divider and the comparator's tail bias
+(schematic with the extracted comparator, whole run). With the worst model SNDR at ss_1v08_0c,
+60.33 dB or 9.73 effective bits, the Walden figure of merit P/(2^ENOB x fs) is 21.2 fJ a
+conversion step on VDD alone and 25.0 fJ with VREF. model_agreement is missed at every corner
+and worst_residual and sampler_stress are rows of the project's own that are missed (section
+What is not met).
 
 The flow rows stand at tt_1v20_27c in the sign-off, because the flow script times its own slow
 and fast corners. The drawn comparator passes the kit's DRC with no error and matches its
@@ -629,9 +666,9 @@ project's own script measures the latch-up rule LU.b on every point of each N+ s
 
 .. figure:: comparator_layout.png
 
-   The comparator and its trim pair as drawn, about 21,000 µm². Generated by layout/picture.py
-   (``klayout -zz -r layout/picture.py``) from the GDS that ``make layout`` writes, at the
-   commit of the whole run.
+   The comparator and its trim pair as drawn by hand, 6,359 µm² (122.5 x 51.9 µm). Generated by
+   layout/picture.py (``klayout -zz -r layout/picture.py``) from the GDS that ``make layout``
+   writes, at the commit of the whole run.
 
 .. figure:: spectrum.png
 
@@ -650,18 +687,26 @@ What is not met
 The sign-off's pending list names every open item with its figure. At the whole run these were
 the following.
 
-* decision_time misses its 2 ns limit at ss_1v08_0c with 2.73 ns on the extracted comparator,
-  after three recorded attempts (Design failures, section Decision time of the extracted
-  comparator at the slow corner). The wiring of the drawn block slows the first stage and the
-  latch. The converter's rows at that corner are met with it (dc_linearity 0.440 LSB).
-* decision_time also misses at the crossings ss_1v32_0c (2.18 ns), ss_1v08_85c (2.31 ns) and
-  ss_bcs_1v20_27c (2.03 ns), for the same cause (Crossings, section Results).
-* sampler_stress, a row of the project's own, reads 1.3235 V at ff_1v32_85c against 1.32 V. The
-  switch itself stays below the supply, but its lift device sees the switch gate dip 0.07 to
-  0.09 V below VSS at the start of each track phase. At the crossings it reads 1.3387 V at
-  ss_1v32_0c and 1.3222 V at ff_1v32_0c (Crossings, section Misses and what was not run).
-* residual_offset_stretch is missed by 9 of the 60 seeds, the worst 1.275 mV at ss_1v08_0c. It is
-  a stretch row and gates nothing.
-* The routed controller meets setup at the slow corner with only 0.045 ns to spare. The DAC
-  controls use almost all of the 1.0 ns that the timing plan gives the controller's
-  clock-to-output and selection.
+* worst_residual, a row of the project's own, reads 2.77, 3.90 and 2.70 mV at tt_1v20_27c, ss_1v08_0c and
+  ff_1v32_85c against 1.5 mV.
+  On the drawn block the small trim segments are weaker a unit than the large ones, so the carries
+  into magnitudes 8 and 16 are 2.97 and 4.09 mV at ss_1v08_0c, and a code set at 1.2 V and 27 C
+  drifts up to 1.85 mV when held there. The 20 drawn seeds meet residual_offset at every corner,
+  but an offset that falls in the largest gap would not.
+* The drawn comparator misses its wiring budgets on dip and din (17.0 and 17.2 fF against 10 fF),
+  on outp and outn (12.2 and 12.1 fF against 5 fF) and on the tail (38.5 fF against 15 fF), and
+  its area budget (6,359 µm² against 3,000 µm²). dip and din are balanced within 0.16 fF, which is
+  what the decision time depends on most.
+* sampler_stress, a row of the project's own, reads 1.3235 V at ff_1v32_85c against 1.32 V after
+  three recorded attempts, and 1.3386 V at ss_1v32_0c and 1.3222 V at ff_1v32_0c among the
+  crossings (Design failures, section Sampler stress after three more attempts).
+* The whole converter finds no operating point at time zero at ss_1v08_0c with a differential
+  input near full scale (section First conversion after power-up).
+* model_agreement reads 2 to 4 LSB against 1 LSB at every corner. With mismatch the transistor
+  converter reads 1 to 4 codes below the model at every one of the sixteen inputs, with the same
+  sign for both draws at all three corners. Without mismatch the convert bench and the model agree
+  code for code at tt_1v20_27c, and the trim bench finds no such offset in the comparator with the
+  same draw, so an offset of the converter that depends on mismatch and that the comparator bench
+  does not see is not in the model yet. Kickback onto the floating top plates is the first suspect.
+* residual_offset_stretch is a stretch row and gates nothing. 6 of the 60 residuals lie above
+  0.75 mV (Results).

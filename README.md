@@ -94,122 +94,93 @@ and din, or between outp and outn, made the extracted comparator decide the same
 ## Results
 
 The figures below come from one whole run of `.ci/run` (both configurations, `make check`) in a
-clean clone of this tree at the commit that added the model, the controller's benches and the
-flow, with an empty HOME (exit 0, 2,709 s). A second whole run, after the model's reading of the
-capacitor array was brought into one place, gave every figure again unchanged (exit 0, 2,583 s). Figures of the comparator and its trim come from its
+clean clone of this tree with an empty HOME, at the commit that drew the comparator by hand and
+recorded its crossings (commit be9e26b, whose run is described under CPU). Figures of the comparator and its trim come from its
 extracted layout, the converter figures from the schematic with the extracted comparator in it,
-and the model rows from the model with block figures simulated at the same corner. Both
-configurations ended SIGNOFF OPEN: every failing item is on the pending list. doc/datasheet.rst
-gives the same results as a reference manual, with its plots.
+and the model rows from the model with block figures simulated at the same corner. A row with
+mismatch gives the range over its draws. A blank cell is a corner at which the row is not held.
 
-| Row | Limit | tt_1v20_27c | ss_1v08_0c | ff_1v32_85c | Source | Status |
-|---|---|---|---|---|---|---|
-| conversion_tt, untrimmed | at most 2 LSB | 0.507 LSB | | | schematic | met |
-| dc_linearity, after trim | at most 2 LSB | 0.507 LSB | 0.440 LSB | 0.462 LSB | schematic | met |
-| gain_error | reported | +3.45 % | +3.26 % | +3.79 % | schematic | reported |
-| model_agreement, sixteen DC codes | at most 1 LSB | 1 LSB | 1 LSB | 1 LSB | model and schematic | met |
-| dnl, worst of 200 DAC instances, 3 samples | at most 0.8 LSB | 0.469 LSB | | | model | met |
-| missing_codes, the same instances | 0 | 0 | | | model | met |
-| sndr at 4.9 MHz, worst of 200 instances, 3 samples | at least 57 dB | | 60.53 dB | | model | met |
-| sndr_stretch | at least 59 dB | | 60.53 dB | | model | met, stretch |
-| logic_bench, failed cases | 0 | 0 of 5,340 | | | RTL in Icarus | met |
-| logic_reset, unknown output bits after 25 resets | 0 | 0 | | | RTL in Icarus | met |
-| flow_violations | 0 | 0 | | | routed controller | met |
-| flow_setup_slack, worst of slow and fast, 5 % derate | at least 0 ns | +0.045 ns | | | routed controller | met |
-| flow_hold_slack, worst of slow and fast, 5 % derate | at least 0 ns | +0.129 ns | | | routed controller | met |
-| gate_level_tt | at most 1 LSB | 0 LSB | | | schematic | met |
-| power, with the controller | at most 300 uW | 183.8 uW | | | schematic | met |
-| residual_offset, held code, 20 seeds | at most 1.5 mV | 0.807 mV | 1.275 mV | 0.939 mV | extracted | met |
-| residual_offset_stretch | at most 0.75 mV | 0.807 mV | 1.275 mV | 0.939 mV | extracted | 9 of 60 above, stretch |
-| offset_before_trim, 20 seeds | reported | -9.3 to +5.8 mV | -9.0 to +6.8 mV | -9.3 to +5.9 mV | extracted | reported |
-| trim_range, smaller span | at least 30 mV | 40.0 mV | 38.3 mV | 40.1 mV | extracted | met |
-| decision_time | at most 2 ns | 1.65 ns | 2.73 ns | 1.19 ns | extracted | missed at ss, pending |
-| decision_time (signoff/comparator.toml) | at most 2 ns | 1.65 ns | 2.74 ns | 1.19 ns | extracted | missed at ss, pending |
-| latchup, farthest N+ point from a tie (own row) | at most 20 um | 3.7 um | | | drawn layout | met |
-| sampler_stress (own row) | at most 1.32 V | 1.223 V | 1.189 V | 1.3235 V | schematic | missed at ff, pending |
+| Row | Limit | tt_1v20_27c | ss_1v08_0c | ff_1v32_85c | Source |
+|---|---|---|---|---|---|
+| conversion_tt, sixteen DC inputs untrimmed, distance from the best-fit line | at most 2 LSB | 0.468 LSB |  |  | schematic, extracted comparator |
+| dc_linearity, the same after the production trim, two draws a corner | at most 2 LSB | 0.482 to 0.525 LSB | 0.437 to 0.541 LSB | 0.529 to 0.588 LSB | schematic, extracted comparator |
+| gain_error, gain error, two draws a corner | reported | 1.771 to 1.78 % | 1.69 to 1.695 % | 1.891 to 1.917 % | schematic, extracted comparator |
+| model_agreement, sixteen DC codes, model against transistors, two draws a corner | at most 1 LSB | 2 to 3 LSB | 2 LSB | 3 to 4 LSB | model and schematic |
+| gate_level_tt, kit-cell controller against RTL, three DC inputs | at most 1 LSB | 0 LSB |  |  | schematic, extracted comparator |
+| power, VDD with the controller | at most 300 uW | 180.3 uW |  |  | schematic, extracted comparator |
+| residual_offset, held code, worst of 20 seeds | at most 1.5 mV | 0.056 to 0.909 mV | 0.076 to 1.122 mV | 0.137 to 0.899 mV | extracted |
+| residual_offset_stretch, the same | at most 0.75 mV | 0.056 to 0.909 mV | 0.076 to 1.122 mV | 0.137 to 0.899 mV | extracted |
+| offset_before_trim, 20 seeds | reported | -4.177 to 6.268 mV | -3.999 to 5.68 mV | -4.844 to 6.922 mV | extracted |
+| trim_range, smaller span | at least 30 mV | 34.05 mV | 34.63 mV | 33.45 mV | extracted |
+| worst_residual, half the largest gap plus the held code's drift (own row) | at most 1.5 mV | 2.767 mV | 3.895 mV | 2.695 mV | extracted |
+| decision_time, at 1 mV, lgcp_1 clock and the controller's load | at most 2 ns | 1.146 to 1.147 ns | 1.95 to 1.951 ns | 0.83 to 0.833 ns | extracted |
+| dnl, worst of 200 DAC instances | at most 0.8 LSB | 0.369 to 0.422 LSB |  |  | model |
+| missing_codes, the same instances | 0 | 0 |  |  | model |
+| sndr, at 4.9 MHz, worst of 200 instances | at least 57 dB |  | 60.33 to 60.67 dB |  | model |
+| sndr_stretch, the same | at least 59 dB |  | 60.33 to 60.67 dB |  | model |
+| logic_bench, failed cases | 0 | 0 |  |  | RTL in Icarus |
+| logic_reset, unknown output bits after 25 resets | 0 | 0 |  |  | RTL in Icarus |
+| flow_violations, routing and DRC markers | 0 | 0 |  |  | routed controller |
+| flow_setup_slack, slow and fast, 5 % derate | at least 0 ns | 0.193 ns |  |  | routed controller |
+| flow_hold_slack, slow and fast, 5 % derate | at least 0 ns | 0.113 ns |  |  | routed controller |
+| sampler_stress, largest gate voltage lasting 0.2 ns (own row) | at most 1.32 V | 1.2240 V | 1.1613 V | 1.3235 V | schematic |
+| power_up, codes from the second conversion after a ramp (own row) | at most 2 LSB | 0 LSB | 0 LSB | 0 LSB | schematic, extracted comparator |
 
-The drawn comparator passes the kit's DRC with no error and matches its schematic in LVS. All four
-planted faults of the run were caught: the layout fault (one quarter of the input pair sourced from
-the trim tail) by LVS, the circuit fault of the trim (the trim tail drawn with two fingers instead
-of twenty-four) by trim_range at 5.2 mV, the circuit fault of the model (the sampler's boost
-capacitor drawn 4 um square instead of 13 um) by sndr at 16.6 dB, and the logic fault (a window
-test kept on the wrong sense of dec) by logic_bench with 2,075 failed cases. The model's rows with
-mismatch samples are held where their rows draw them, dnl and missing_codes at typical and sndr at
-ss_1v08_0c. The model bench at ss_1v08_0c also printed a worst DNL of 0.332 to 0.585 LSB, which
-no row holds.
+Three rows are missed, and signoff/pending lists each with its figure: model_agreement (2 to 4
+LSB, the converter with mismatch reads below the model at every input), worst_residual (a row of
+the project's own, missed at every corner by the trim carries of the drawn block) and
+sampler_stress (a row of the project's own, after three recorded attempts). residual_offset_stretch
+gates nothing, and 6 of its 60 residuals lie above 0.75 mV. dc16 set trim codes 32 and 1 at
+tt_1v20_27c, 1 and 0 at ss_1v08_0c, and 33 and 1 at ff_1v32_85c for its two draws (code 32 is the
+sign bit alone, which trims nothing). The gates bench also drew 32.0 uW from VREF at typical, so
+with the worst model SNDR at ss_1v08_0c (60.33 dB) the Walden figure of merit is 21.2 fJ a
+conversion step on VDD alone and 25.0 fJ with VREF.
 
-trim_range also prints the shape of the trim (extracted, no mismatch, same run):
-
-| Figure | tt_1v20_27c | ss_1v08_0c | ff_1v32_85c | Design target |
-|---|---|---|---|---|
-| mean step | 1.30 mV | 1.24 mV | 1.30 mV | 0.97 to 1.2 mV |
-| largest step, carries included | 1.85 mV | 3.53 mV | 1.57 mV | 1.3 mV |
-| full-trim shift change, 0.600 to 0.573 V | 0.75 mV | 1.66 mV | 0.47 mV | 0.5 mV |
-| span spread across corners | 1.05 | | | below 1.15 |
-
-The steps are not binary: the shared trim tail compresses the shift of the large segments, so the
-7 to 8 and 15 to 16 carries are the largest steps, and the steps between carries shrink toward
-full trim. The nearer-code
-choice of the procedure keeps the residual near half of the local step, which is why the residual
-row is met with steps above the design target. The comparator benches (schematic, before the tail
-currents were doubled for the drawn block) gave a second-stage offset referred to the input of
-0.35 to 0.39 mV rms at typical, a first-stage gain of 6.6 to 7.1 against the first cut's 8.1, a
-tail current change of 3.0 % at ss_1v08_0c against the 1.5 % target, and a .noise estimate of
-0.18 to 0.22 mV rms over the corners. Those three decks probe inner devices and run on the
-schematic only (`signoff sim signoff/chows.toml comparator_noise --schematic`).
+The drawn comparator passes the kit's DRC with no error and matches its schematic in LVS, and its
+wiring and area rows are given under Layout. The five planted faults are short_pair_tail (the input pair's tail drawn with two fingers, for
+decision_time), short_trim_tail (segment 4's tail with two fingers, for trim_range),
+small_boost_capacitor (for sndr), window_restore_sense (for logic_bench) and
+pair_source_on_trim_tail (for LVS). Before the whole run short_pair_tail took the decision at
+ss_1v08_0c to the whole high phase (3.07 ns, every case wrong) and short_trim_tail the span to
+18.9 mV at typical, each on a copy of the tree.
 
 ## Mismatch
 
-`make mismatch SEEDS=20` was run once, as three `signoff sim` runs of mismatch/mismatch.toml
-(trim_range and decision, one a corner, on the extracted comparator). Its trim part is the same
-bench with the same 20 seeds at the same corners as the residual_offset row of the whole run above,
-so those figures are taken from that run and the trim was not simulated a second time.
-
-| Figure, 20 seeds | tt_1v20_27c | ss_1v08_0c | ff_1v32_85c |
-|---|---|---|---|
-| trim_range, smaller span | 38.6 to 40.7 mV | 37.0 to 39.0 mV | 39.1 to 40.8 mV |
-| largest step | 1.78 to 2.51 mV | 2.83 to 4.33 mV | 1.53 to 1.95 mV |
-| decision time at 1 mV, untrimmed | 1.66 ns up, 15 of 20 over 2 ns | 2.74 ns up, 20 of 20 over 2 ns | 1.20 ns up, 15 of 20 over 2 ns |
-| residual_offset, held code (whole run) | 0.16 to 0.81 mV | 0.08 to 1.28 mV | 0.03 to 0.94 mV |
-| trim_range CPU a run, mean | 4.17 min | 5.17 min | 4.33 min |
-
-The decision bench applies 1 mV about zero with the trim at zero, so with mismatch a seed whose
-untrimmed offset exceeds 1 mV decides the same way every time and counts the whole phase. Those
-figures say how often the untrimmed offset exceeds 1 mV, not how fast a trimmed comparator is.
-A decision run took about 0.8 min.
+`make mismatch SEEDS=20` was not run for the drawn block as it now stands. The residual_offset row
+of the whole run below draws 20 seeds at every corner on the extracted comparator, and the trim
+bench was run once more by hand at ss_1v08_0c with the same 20 seeds before the whole run
+(`signoff sim signoff/chows.toml trim --corner ss_1v08_0c --samples 20`), which gave residuals of
+0.08 to 1.12 mV and offsets before trim of -4.0 to +5.7 mV. trim_range, the largest step and
+decision time were not run with mismatch.
 
 ## CPU
 
-One ngspice run uses one thread. The times below are wall times of single runs on this 8-core
-machine while other runs shared it, so each is at least the run's CPU time. The trim, trim_range,
-model and flow benches print their own CPU time. The rows for convert, trim, trim_range and
-decision come from the whole run at the commit that renewed the planted faults, whose figures the
-latest whole run repeated, and the others from the latest whole run.
+One ngspice run uses one thread. The times below come from the whole run named under Results, on
+this 8-core machine with every core busy, so a wall time is at least the run's CPU time. The trim,
+trim_range, model and flow benches print their own CPU time.
 
 | Bench | Runs in CI | Simulated per run | Time per run | Plan's budget |
 |---|---|---|---|---|
-| convert | 1 | 1.7 us | 14.2 min | 13 min |
-| dc16 | 3 | the production search, the block runs of the model, then 1.7 us | 14.8 to 16.0 min | 14 min |
-| gates | 1 | 0.4 us with RTL, then 0.4 us with kit cells | 22.3 min | 23 min |
-| trim | 60 | 0.92 to 1.0 us of extracted comparator in one ngspice process | 2.74, 2.80 and 2.87 CPU min, the means at tt, ss and ff | 2 min |
-| trim_range | 3 | 1.4 to 1.8 us | 3.7 to 5.4 CPU min | 3.5 min |
-| decision | 3 | 66 ns | about 0.8 min | 1 min |
-| model | 6, and 3 under the model fault | matching, step, sampler, .noise and the production trim, then the model | 4.2 to 4.5 CPU min, 4.3 to 4.6 min | 2 min |
-| logic_bench, logic_reset | 1 each | Icarus | 1 s | |
-| flow | 1 | the stock flow on the controller, two corners timed | 1.5 CPU min, 1.3 min | 5 min |
+| convert | 1 | 1.7 us | 18 min wall | 13 min |
+| dc16 | 6 | the production trim, the model's block runs, then 1.7 us | about 24 min wall | 14 min |
+| gates | 1 | 0.4 us with RTL, then 0.4 us with kit cells | 28 min wall | 23 min |
+| trim | 60 | 2.0 to 2.2 us of extracted comparator in one ngspice process | 4.10, 4.63 and 4.39 CPU min, the means at tt, ss and ff | 2 min |
+| trim_range | 3, and 3 under the trim fault | 4.1 us | 7.5, 9.0 and 8.5 CPU min at tt, ss and ff | 3.5 min |
+| model | 6, and 3 under the model fault | matching, step, sampler, regeneration, .noise and the production trim, then the model | 8.1 to 9.1 CPU min | 2 min |
+| flow | 1 | the stock flow on the controller, two corners timed | 1.1 CPU min | 5 min |
 
-The whole `.ci/run` took 2,709 s (45 min) on 8 cores, the planted faults 554 s of it. The trim
-bench misses its budget of 2 CPU minutes by about 40 %, and the model bench its budget by more
-than twice, because it runs the production trim (about 2 CPU minutes) and a .noise deck of the
-extracted comparator (about 0.85 CPU minutes) in each sample. The extracted comparator, with its
-1,000 wiring capacitors, costs about 0.18 CPU seconds a simulated nanosecond against 0.1 for the
-schematic, although the bench now runs its transient on between decisions and resets only for a
-new code.
+The whole `.ci/run` of commit be9e26b ran the comparator configuration in about a minute and the
+models configuration's rows in 4,264 s (71 min), with every core busy. The trim bench's transient doubled against the last drawing's, because it now
+clocks the comparator ten cycles in sixteen and lets the level taps settle after every new code,
+and dc16 runs two draws at every corner where it ran one. The 35 minutes that the work aimed at
+are therefore out of reach with these benches.
 
 ## Use
 
-`make tt` sets up what it needs, builds the controller for co-simulation, converts sixteen DC
-inputs from -0.84 V to +0.84 V at tt_1v20_27c on transistors and prints each code.
+`make tt` sets up what it needs, builds the controller for co-simulation, draws and extracts the
+comparator, converts sixteen DC inputs from -0.84 V to +0.84 V at tt_1v20_27c on transistors and
+prints each code. In a clean clone it read codes 25 to 998 and a worst distance of 0.468 LSB from
+the best-fit line (schematic with the extracted comparator).
 
 `make check` runs the unit tests, the controller's Icarus bench, draws and extracts the
 comparator, and runs the whole sign-off of both configurations, `signoff run
@@ -217,7 +188,8 @@ signoff/comparator.toml` and `signoff run signoff/chows.toml`. It then prints si
 `.ci/run` calls it.
 
 `make layout` draws the comparator into build/layout/, and `make extract` extracts it with
-`signoff extract` and merges its fingers into build/extracted/comparator_merged.spice.
+`signoff extract`, merges its fingers into build/extracted/comparator_merged.spice and prints the
+wiring budgets.
 
 `make trim CORNER=ss_1v08_0c SEED=7` runs the production trim procedure and prints the production
 conditions, the offset before trim, the chosen code and the residual at the corner. `signoff sim`
@@ -234,8 +206,9 @@ three is part of CI.
 draws that SEED picks and prints, for each, the block figures, the worst SNDR at that input
 frequency, the worst DNL and the missing codes over 200 DAC instances. `make flow` runs the
 controller through the stock OpenROAD flow into build/flow and prints its violations and worst
-slacks. `make plots` runs the trim sweep at the three corners (about 10 CPU minutes each) and
-redraws the datasheet's plots, the model's from the block figures of the last `make check`.
+slacks. `make plots` redraws the model's plots from the block figures of the last `make check`,
+and runs the trim sweep at the three corners (about 10 CPU minutes each) for a plot of the flip
+point against code, which the datasheet does not carry for the trim as it now stands.
 
 Sign-off is done by the `signoff` command, a tool this project needs and does not contain. Its
 last line is the verdict, and only SIGNOFF PASS is signed off. What is not met or not built yet
