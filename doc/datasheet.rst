@@ -386,38 +386,38 @@ its end-point line.
      - 0.46 to 0.51 %
      - 256 cap_cmim units, AC current
    * - array on one top plate
-     - 3,236 fF
-     - 3,542 fF
+     - 3,235 to 3,237 fF
+     - 3,542 to 3,544 fF
      - cdac measured by AC
    * - Cp on one top plate
-     - 109.7 to 112.4 fF
-     - 112.5 to 115.3 fF
+     - 55.1 to 57.7 fF
+     - 57.8 to 60.6 fF
      - window step of the core with the extracted comparator
    * - comparator noise
-     - 0.127 to 0.133 mV rms
-     - 0.126 to 0.131 mV rms
+     - 0.154 to 0.157 mV rms
+     - 0.150 to 0.152 mV rms
      - .noise of the extracted comparator
    * - DAC settling time constant
      - 0.144 to 0.146 ns
-     - 0.174 to 0.178 ns
+     - 0.175 to 0.178 ns
      - window step of 256 units through the drivers
    * - sampler alone, SNDR at 4.9 MHz
-     - 93.0 to 96.8 dB
-     - 82.7 to 86.1 dB
+     - 92.9 to 96.7 dB
+     - 82.9 to 85.8 dB
      - both samplers on the core, 32 coherent samples
    * - worst SNDR over 200 instances
-     - 60.57 to 60.80 dB
-     - 60.53 to 60.73 dB
+     - 60.52 to 60.64 dB
+     - 60.33 to 60.67 dB
      - model
    * - worst DNL over 200 instances
-     - 0.342 to 0.469 LSB
-     - 0.332 to 0.585 LSB
+     - 0.369 to 0.422 LSB
+     - 0.373 to 0.603 LSB
      - model
 
 The ss_1v08_0c DNL is printed by the same runs but not held, because the dnl row draws its
-samples at the typical corner. The dc16 bench runs the same model without mismatch or noise on
-the sixteen DC inputs with the corner's Cp, settling and held trim code, and it agrees with the
-transistors within 1 LSB at all three corners. A planted sampler fault, its boost capacitor drawn
+samples at the typical corner. The dc16 bench runs the same model without array mismatch or noise
+on the sixteen DC inputs with the corner's Cp, settling, held trim code and flip points, and it
+reads 2 to 4 LSB above the trimmed transistors with mismatch (section What is not met). A planted sampler fault, its boost capacitor drawn
 4 µm square, takes the model's SNDR at ss_1v08_0c to 16.6 dB.
 
 Late decisions
