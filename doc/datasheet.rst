@@ -418,7 +418,7 @@ The ss_1v08_0c DNL is printed by the same runs but not held, because the dnl row
 samples at the typical corner. The dc16 bench runs the same model without array mismatch or noise
 on the sixteen DC inputs with the corner's Cp, settling, held trim code and flip points, and it
 reads 2 to 4 LSB above the trimmed transistors with mismatch (section What is not met). A planted sampler fault, its boost capacitor drawn
-4 µm square, takes the model's SNDR at ss_1v08_0c to 16.6 dB.
+4 µm square, takes the model's SNDR at ss_1v08_0c to 16.5 to 16.6 dB (whole run).
 
 Late decisions
 ~~~~~~~~~~~~~~
