@@ -328,7 +328,8 @@ of the drawn seeds.
      - 8.96 min
      - 8.46 min
 
-On the drawn block the steps are not binary. At ss_1v08_0c the small segments shift the flip point
+On the drawn block the steps are not binary. At ss_1v08_0c (trim_range, whole run, extracted) the
+small segments shift the flip point
 by 0.62 (segment 0), 0.73, 0.94, 1.14 and 1.21 mV a unit (segment 4), so the carries into
 magnitudes 8 and 16 are the largest steps, 2.97 and 4.09 mV. On the schematic with the layout's
 wiring budgets added the per-segment tails had brought the largest step to 1.39 mV at

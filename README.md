@@ -50,7 +50,8 @@ Its second stage takes dip and din on PMOS drive devices, with a cross-coupled l
 and a set-reset latch holds the decision through the low phase and drives dec through an inverter.
 An inverter pair inside the block buffers the clock pin, so that the edge on both feet and the
 precharge devices does not depend on the controller's clock gate. The clock pin loads comp_clk with
-8.3 fF at typical. The tail bias comes from a diode fed through rppd from VREF and is decoupled by
+8.3 fF at typical (schematic, a copy of the decision deck with a 0 V probe on the pin, run while
+the comparator was sized). The tail bias comes from a diode fed through rppd from VREF and is decoupled by
 0.5 pF of cap_cmim to vss. The first stage spends C*VDD^2 a decision whatever its current, so the
 tail carries three times the first cut's current to hold the decision time at slow and cold.
 
@@ -73,7 +74,7 @@ merges parallel fingers back into the schematic's multi-finger devices
 extracted capacitor. `make extract` then prints the block's wiring budgets from that netlist
 (layout/wiring.py), and signoff/comparator.toml holds them as rows of the project's own.
 
-| Figure of the drawn block | Budget | Drawn |
+| Figure of the drawn block, whole run (extracted) | Budget | Drawn |
 |---|---|---|
 | wiring on dip, din | at most 10 fF each | 17.04, 17.20 fF |
 | dip and din difference, no balance stub | at most 0.5 fF | 0.16 fF |
