@@ -1,4 +1,8 @@
-PYTHON ?= python3
+# Every Python step runs in a virtual environment of the project's own, because a distribution's
+# python3 refuses pip outside one.
+BASE_PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 PDK_ROOT ?= /opt/pdk
 CONFIG := signoff/chows.toml
 KIT_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
@@ -21,6 +25,7 @@ setup: build/.setup
 
 build/.setup: requirements.txt
 	mkdir -p build
+	test -x $(PYTHON) || $(BASE_PYTHON) -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
 	touch $@
 
@@ -33,7 +38,7 @@ build/ctrl/chows_ctrl.vvp: rtl/chows_ctrl.sv
 
 syn: build/syn/chows_ctrl.spice
 
-build/syn/chows_ctrl.spice: rtl/chows_ctrl.sv syn/chows_ctrl.tcl syn/json_to_spice.py
+build/syn/chows_ctrl.spice: rtl/chows_ctrl.sv syn/chows_ctrl.tcl syn/json_to_spice.py | build/.setup
 	mkdir -p build/syn
 	yosys -q -l build/syn/yosys.log -c syn/chows_ctrl.tcl
 	$(PYTHON) syn/json_to_spice.py build/syn/chows_ctrl.json $(KIT_SPICE) chows_ctrl $@
@@ -76,7 +81,7 @@ trim: setup extract
 # comparator and trim pair, placed by hand from the kit's device generators
 layout: build/layout/comparator.gds
 
-build/layout/comparator.gds: layout/comparator.tcl layout/extblock.py
+build/layout/comparator.gds: layout/comparator.tcl layout/extblock.py | build/.setup
 	rm -rf build/layout
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc ../../layout/comparator.tcl < /dev/null > magic.log 2>&1 || (cat magic.log; exit 1)
@@ -101,7 +106,7 @@ model: setup extract
 	FIN=$(FIN) signoff sim -j 2 $(CONFIG) model --corner $(CORNER) --samples 2 --seed $(SEED)
 
 # controller through the stock OpenROAD flow, timed at the slow and fast corners
-flow:
+flow: setup
 	$(PYTHON) -m benches.flow
 
 # datasheet plots, outside CI
