@@ -27,6 +27,7 @@ def main():
     for code, flip in sorted(found.flip_points_mv.items()):
         print(f"  code {code} flips at {flip:+.3f} mV in production")
     print(f"code = {found.code}")
+    print(f"  production took {found.decisions} decisions")
     if found.saturated:
         print("  the search ended at full trim, so the offset lies at or beyond the trim range")
     print(f"  held at {env['vdd']} V and {env['temp']:.0f} C")

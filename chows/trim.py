@@ -74,12 +74,28 @@ class StandIn(Comparator):
         )
 
 
+class Tally(Comparator):
+    """A comparator that counts the decisions asked of it."""
+
+    def __init__(self, comparator):
+        self.comparator = comparator
+        self.decisions = 0
+
+    def conditions(self, vdd, temp):
+        self.comparator.conditions(vdd, temp)
+
+    def ones(self, code, differential_mv, common_mode, count):
+        self.decisions += count
+        return self.comparator.ones(code, differential_mv, common_mode, count)
+
+
 @dataclasses.dataclass
 class TrimResult:
     code: int
     searched_code: int
     flip_points_mv: dict
     saturated: bool
+    decisions: int
 
 
 @dataclasses.dataclass
@@ -89,23 +105,35 @@ class HeldResult:
     flip_points_mv: tuple
 
 
+def majority(comparator, code, common_mode, answer):
+    """Whether most of DECISIONS decisions at zero input give answer, with a tie counted against it.
+
+    Decisions are asked one at a time. Nine that give the answer, or eight that do not, settle
+    the majority of sixteen, so the rest are not asked.
+    """
+    needed = DECISIONS // 2 + 1
+    given = refused = 0
+    while given < needed and refused < DECISIONS - needed + 1:
+        if comparator.ones(code, 0.0, common_mode, 1) == answer:
+            given += 1
+        else:
+            refused += 1
+    return given == needed
+
+
 def search(comparator, common_mode=COMMON_MODES[0]):
     """The production search: sign by majority at zero trim, then magnitude bits from the top.
 
     A tie of 8 to 8 counts as a flip, so the bit is cleared. Returns the code and whether
     every magnitude bit was kept, which means the offset lies at or beyond full trim.
     """
-    ones = comparator.ones(0, 0.0, common_mode, DECISIONS)
-    answers_high = ones > DECISIONS // 2
+    answers_high = majority(comparator, 0, common_mode, 1)
     sign = RAISING_SIGN if answers_high else 1 - RAISING_SIGN
 
     magnitude = 0
     for bit in reversed(range(MAGNITUDE_BITS)):
         trial = magnitude | (1 << bit)
-        ones = comparator.ones(sign * 32 + trial, 0.0, common_mode, DECISIONS)
-        still_high = ones > DECISIONS // 2
-        still_low = ones < DECISIONS // 2
-        if (still_high if answers_high else still_low):
+        if majority(comparator, sign * 32 + trial, common_mode, 1 if answers_high else 0):
             magnitude = trial
     return sign * 32 + magnitude, magnitude == FULL_MAGNITUDE
 
@@ -144,14 +172,15 @@ def production(comparator, step_mv=LARGEST_STEP_MV, common_mode=COMMON_MODES[0])
     can leave a whole step. Zero input lies between the flip points of that code and the
     next, so each is sought on its own side of zero and the one nearer zero is kept.
     """
-    searched, saturated = search(comparator, common_mode)
+    tally = Tally(comparator)
+    searched, saturated = search(tally, common_mode)
     sign, magnitude = divmod(searched, 32)
-    flips = {searched: flip_point(comparator, searched, common_mode, 0.0, 1.5 * step_mv)}
+    flips = {searched: flip_point(tally, searched, common_mode, 0.0, 1.5 * step_mv)}
     if magnitude < FULL_MAGNITUDE:
         following = searched + 1
-        flips[following] = flip_point(comparator, following, common_mode, 0.0, 1.5 * step_mv)
+        flips[following] = flip_point(tally, following, common_mode, 0.0, 1.5 * step_mv)
     code = min(flips, key=lambda candidate: abs(flips[candidate]))
-    return TrimResult(code, searched, flips, saturated)
+    return TrimResult(code, searched, flips, saturated, tally.decisions)
 
 
 def offset_estimate_mv(result):

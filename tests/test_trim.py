@@ -25,14 +25,107 @@ def test_step_twice_as_large_is_caught():
 
 
 def test_tie_counts_as_a_flip():
+    # code 16 answers 1 and 0 in turn, eight of each in sixteen
     class Tied(trim.Comparator):
+        def __init__(self):
+            self.asked = 0
+
         def ones(self, code, differential_mv, common_mode, count):
-            if code == 0:
+            if code % 32 != 16:
                 return count
-            return count // 2 if code % 32 == 16 else count
+            answers = [(self.asked + k) % 2 for k in range(count)]
+            self.asked += count
+            return sum(answers)
 
     code, _ = trim.search(Tied())
     assert code % 32 == 15
+
+
+# majority by nine
+
+class Replayed(trim.Comparator):
+    """Sixteen noisy decisions drawn in advance for each code and input, served in order."""
+
+    def __init__(self, offset_mv, step_mv, noise_mv, seed):
+        self.stand_in = trim.StandIn(offset_mv, step_mv, noise_mv=noise_mv, seed=seed)
+        self.drawn = {}
+        self.served = {}
+
+    def sixteen(self, code, differential_mv, common_mode):
+        key = (code, differential_mv, common_mode)
+        if key not in self.drawn:
+            self.drawn[key] = [self.stand_in.ones(code, differential_mv, common_mode, 1) for _ in range(trim.DECISIONS)]
+        return self.drawn[key]
+
+    def ones(self, code, differential_mv, common_mode, count):
+        key = (code, differential_mv, common_mode)
+        start = self.served.get(key, 0)
+        self.served[key] = start + count
+        return sum(self.sixteen(code, differential_mv, common_mode)[start:start + count])
+
+
+def search_of_sixteen(comparator, common_mode=0.6):
+    """The search that reads all sixteen decisions of every step."""
+    answers_high = sum(comparator.sixteen(0, 0.0, common_mode)) > trim.DECISIONS // 2
+    sign = trim.RAISING_SIGN if answers_high else 1 - trim.RAISING_SIGN
+    magnitude = 0
+    for bit in reversed(range(trim.MAGNITUDE_BITS)):
+        trial = magnitude | (1 << bit)
+        ones = sum(comparator.sixteen(sign * 32 + trial, 0.0, common_mode))
+        if (ones > trim.DECISIONS // 2) if answers_high else (ones < trim.DECISIONS // 2):
+            magnitude = trial
+    return sign * 32 + magnitude
+
+
+def test_majority_by_nine_finds_the_code_of_sixteen_decisions():
+    # offsets near a step's edge, where the noise splits the sixteen decisions
+    for seed in range(40):
+        offset_mv = (-1) ** seed * (1.0 + seed % 20 + 0.5 * ((seed * 0.618) % 1.0))
+        by_nine = Replayed(offset_mv, 1.0, noise_mv=0.3, seed=seed)
+        code, _ = trim.search(by_nine)
+        assert code == search_of_sixteen(Replayed(offset_mv, 1.0, noise_mv=0.3, seed=seed))
+        assert all(served <= trim.DECISIONS for served in by_nine.served.values())
+
+
+def test_majority_by_nine_with_the_noisy_stand_in():
+    # 0.13 mV rms, the comparator's .noise estimate at ss_1v08_0c
+    for offset_mv in (11.57, -11.57, 4.2, -0.6, 25.0, -29.3):
+        found = trim.production(trim.StandIn(offset_mv, step_mv=0.968, noise_mv=0.13, seed=3))
+        assert found.searched_code == expected_code(offset_mv, 0.968)
+
+
+def test_majority_stops_at_nine_or_eight():
+    class Fixed(trim.Comparator):
+        def __init__(self, answer):
+            self.answer = answer
+            self.asked = 0
+
+        def ones(self, code, differential_mv, common_mode, count):
+            self.asked += count
+            return count * self.answer
+
+    high = Fixed(1)
+    assert trim.majority(high, 0, 0.6, 1)
+    assert high.asked == 9
+    low = Fixed(0)
+    assert not trim.majority(low, 0, 0.6, 1)
+    assert low.asked == 8
+    assert trim.majority(Fixed(0), 0, 0.6, 0)
+    assert not trim.majority(Fixed(1), 0, 0.6, 0)
+
+
+def test_decisions_of_production_away_from_the_flip_points():
+    # At zero trim nine ones or eight zeros settle the sign, since a tie counts as low. Magnitude
+    # 11 keeps bits 3, 1 and 0 at nine decisions each and clears 4 and 2 at eight each. The two
+    # bisections then take their two bracket ends and seven halvings from 3.9 to 0.05 mV.
+    for offset_mv, sign_decisions in ((11.5, 9), (-11.5, 8)):
+        found = trim.production(trim.StandIn(offset_mv, step_mv=1.0, seed=3))
+        assert found.searched_code % 32 == 11
+        assert found.decisions == sign_decisions + 3 * 9 + 2 * 8 + 2 * (2 + 7)
+    # all five bits kept, so no next code is sought
+    found = trim.production(trim.StandIn(31.5, step_mv=1.0, seed=3))
+    assert found.saturated
+    assert found.decisions == 6 * 9 + 2 + 7
 
 
 def test_noisy_search_is_repeatable_with_its_seed():
