@@ -5,6 +5,14 @@ Chows conversion of sixteen DC inputs
 .param t5=0 t4=0 t3=0 t2=0 t1=0 t0=0
 .options method=gear reltol=1e-4
 
+* converter core
+* Read before every other device, so that its comparator draws the mismatch that the trim bench
+* found its code on.
+xcore vdd 0 vref vinp vinn clks comp_clk dec
++ p_a3 p_a2 p_a1 p_a0 p_b3 p_b2 p_b1 p_b0 p_l4 p_l3 p_l2 p_l1 p_l0
++ n_a3 n_a2 n_a1 n_a0 n_b3 n_b2 n_b1 n_b0 n_l4 n_l3 n_l2 n_l1 n_l0
++ trim5 trim4 trim3 trim2 trim1 trim0 chows_core
+
 .include $ROOT/benches/sources.inc
 
 * inputs through 100 ohm
@@ -25,11 +33,6 @@ vinn input_n 0 pwl(0 {vcm} 90n {vcm} 90.1n {vcm+0.42}
 + 1390n {vcm-0.252} 1390.1n {vcm-0.308} 1490n {vcm-0.308} 1490.1n {vcm-0.364} 1590n {vcm-0.364} 1590.1n {vcm-0.42})
 xinput_p input_p vinp 0 rppd w=2u l=0.5u
 xinput_n input_n vinn 0 rppd w=2u l=0.5u
-
-xcore vdd 0 vref vinp vinn clks comp_clk dec
-+ p_a3 p_a2 p_a1 p_a0 p_b3 p_b2 p_b1 p_b0 p_l4 p_l3 p_l2 p_l1 p_l0
-+ n_a3 n_a2 n_a1 n_a0 n_b3 n_b2 n_b1 n_b0 n_l4 n_l3 n_l2 n_l1 n_l0
-+ trim5 trim4 trim3 trim2 trim1 trim0 chows_core
 
 .control
 save v(vdd) v(drdy) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) i(vdd)

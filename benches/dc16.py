@@ -12,6 +12,16 @@ def trim_lines(code):
     return [".param " + " ".join(f"t{k}={{{bit}*vdd}}" for k, bit in enumerate(bits))]
 
 
+def conversion_deck(env, path, code):
+    """The sixteen conversions with the trim pins at a code, on the netlist of the run."""
+    return decks.write(
+        path,
+        "Chows conversion of sixteen DC inputs after trim",
+        env,
+        decks.body(decks.ROOT / "benches" / "convert.sp") + trim_lines(code),
+    )
+
+
 def main():
     env = decks.environment()
     folder = env["folder"]
@@ -19,16 +29,11 @@ def main():
     _, found, held = trim_bench.trim_and_hold(env)
     code = found.code
     print(f"trim_code = {code}")
-    print(f"  found at {trim.PRODUCTION_VDD} V and {trim.PRODUCTION_TEMP:.0f} C, held at {env['vdd']} V and {env['temp']:.0f} C")
+    print(f"  found at {trim.PRODUCTION_VDD} V and {trim.PRODUCTION_TEMP:.0f} C in {found.decisions} decisions, held at {env['vdd']} V and {env['temp']:.0f} C")
     if found.saturated:
         print("  the search ended at full trim, so the offset lies at or beyond the trim range")
 
-    deck = decks.write(
-        folder / "dc16.sp",
-        "Chows conversion of sixteen DC inputs after trim",
-        env,
-        decks.body(decks.ROOT / "benches" / "convert.sp") + trim_lines(code),
-    )
+    deck = conversion_deck(env, folder / "dc16.sp", code)
     decks.run(deck, folder)
     codes = convert.settled(measure.read_codes(folder / "codes.txt", env["vdd"] / 2))
     convert.report("dc16", codes)

@@ -3,6 +3,10 @@
 + n_a3 n_a2 n_a1 n_a0 n_b3 n_b2 n_b1 n_b0 n_l4 n_l3 n_l2 n_l1 n_l0
 + TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 
+* comparator and trim pair
+* read first, so that a seed draws its mismatch as in the trim bench, whose code it takes
+xcomparator top_p top_n comp_clk TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 dec VREF VDD VSS comparator
+
 * samplers
 xsampler_p VINP top_p CLKS VDD VSS sampler
 xsampler_n VINN top_n CLKS VDD VSS sampler
@@ -38,9 +42,6 @@ xdriver_n_l8 n_l3 n_plate_l8 VDD VREF VSS driver units=8
 xdriver_n_l4 n_l2 n_plate_l4 VDD VREF VSS driver units=4
 xdriver_n_l2 n_l1 n_plate_l2 VDD VREF VSS driver units=2
 xdriver_n_l1 n_l0 n_plate_l1 VDD VREF VSS driver units=1
-
-* comparator and trim pair
-xcomparator top_p top_n comp_clk TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 dec VREF VDD VSS comparator
 
 * control line loads
 * about 150 um of Metal2 from the controller's edge to each driver, at 0.04 fF/um

@@ -32,6 +32,10 @@ FAILURE = re.compile(
 STOPPED = re.compile(r"condition met")
 
 BENCH = """* comparator under trim, inputs tied about the common mode
+* ngspice draws mismatch in the order in which it reads devices, so the comparator is read first
+* here and in the converter's decks, which gives it the same draws from one seed in both.
+xdut inp inn clk trim5 trim4 trim3 trim2 trim1 trim0 dec vref vdd 0 comparator
+
 .param t5=0 t4=0 t3=0 t2=0 t1=0 t0=0
 .options method=gear reltol=1e-4
 
@@ -59,7 +63,6 @@ xenable enable enable_source bench 0 sg13g2_buf_1
 xgate clk clkb enable bench 0 sg13g2_lgcp_1
 xclock_wire clk 0 cparasitic c=15f
 
-xdut inp inn clk trim5 trim4 trim3 trim2 trim1 trim0 dec vref vdd 0 comparator
 xcapture capture_q capture_qn clk_n dec bench bench 0 sg13g2_dfrbp_1
 xclock_n clk_n clk bench 0 sg13g2_inv_1
 .save v(dec)
