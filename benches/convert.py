@@ -15,6 +15,7 @@ def report(bench, codes, out=sys.stdout):
         print(f"  input {volts:+.3f} V gives code {code}, ideal {measure.ideal_code(volts)}", file=out)
     print(f"inl_lsb = {measure.inl_lsb(measure.DC_INPUTS, codes):.3f}", file=out)
     print(f"gain_error_pct = {measure.gain_error_pct(measure.DC_INPUTS, codes):.3f}", file=out)
+    print(f"channel_offset_mv = {measure.channel_offset_mv(measure.DC_INPUTS, codes):.3f}", file=out)
 
 
 def settled(codes):

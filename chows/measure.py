@@ -47,6 +47,14 @@ def gain_error_pct(inputs, codes, lsb_volts=LSB_VOLTS):
     return (slope * lsb_volts - 1.0) * 100.0
 
 
+def channel_offset_mv(inputs, codes):
+    """Input in mV at which the best-fit line crosses code 511.5, the midscale transition."""
+    slope, intercept = best_fit(inputs, codes)
+    if slope <= 0:
+        raise ValueError("the codes must rise with the input")
+    return (511.5 - intercept) / slope * 1e3
+
+
 def read_timed_codes(path, threshold):
     """Time of each DRDY rise and the code read 0.5 ns after it, from a wrdata file.
 

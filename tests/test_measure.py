@@ -1,8 +1,11 @@
+import io
 import math
+import re
 
 import numpy as np
 import pytest
 
+from benches import convert
 from chows import measure
 
 
@@ -111,3 +114,47 @@ def test_missing_or_garbled_record_fails(tmp_path):
     short.write_text("0 0 0 0\n1 1 1 1\n")
     with pytest.raises(ValueError):
         measure.read_codes(short, 0.6)
+
+
+# channel offset
+
+@pytest.mark.parametrize("offset_mv", [2.1, -1.3])
+def test_channel_offset_of_a_known_line(offset_mv):
+    inputs = np.array(measure.DC_INPUTS)
+    codes = 511.5 + (inputs - offset_mv * 1e-3) / measure.LSB_VOLTS * 0.98
+    assert measure.channel_offset_mv(inputs, codes) == pytest.approx(offset_mv, abs=1e-6)
+
+
+@pytest.mark.parametrize("offset_mv", [0.0, 1.2, -0.7])
+def test_channel_offset_of_quantised_codes(offset_mv):
+    # the sixteen inputs fall at unlike places within their codes, so the floor averages out
+    codes = [measure.ideal_code(volts - offset_mv * 1e-3) for volts in measure.DC_INPUTS]
+    assert measure.channel_offset_mv(measure.DC_INPUTS, codes) == pytest.approx(offset_mv, abs=0.2)
+
+
+def test_channel_offset_is_printed_with_the_codes():
+    codes = [measure.ideal_code(volts - 1.2e-3) for volts in measure.DC_INPUTS]
+    printed = io.StringIO()
+    convert.report("dc16", codes, out=printed)
+    value = float(re.search(r"^channel_offset_mv = (\S+)$", printed.getvalue(), re.MULTILINE).group(1))
+    assert value == pytest.approx(1.2, abs=0.2)
+
+
+@pytest.mark.parametrize(
+    "codes",
+    [
+        [1023 - measure.ideal_code(volts) for volts in measure.DC_INPUTS],
+        [512] * 16,
+        [measure.ideal_code(volts) for volts in measure.DC_INPUTS[:-1]] + [math.nan],
+    ],
+)
+def test_channel_offset_of_garbled_codes_fails(codes):
+    with pytest.raises(ValueError):
+        measure.channel_offset_mv(measure.DC_INPUTS, codes)
+
+
+def test_channel_offset_of_a_garbled_record_fails(tmp_path):
+    record = tmp_path / "codes.txt"
+    record.write_text("0 0.0 0 1.2\n1e-9 x 1e-9 1.2\n")
+    with pytest.raises(ValueError):
+        convert.report("dc16", convert.settled(measure.read_codes(record, 0.6)))
