@@ -265,12 +265,24 @@ Production procedure
 The trim is set once in production at 1.2 V and 27 C, with both inputs at the 0.600 V common mode.
 
 1. The sign is taken from a majority of sixteen decisions at zero trim.
-2. The five magnitude bits are searched from the top, sixteen decisions a bit. A bit is kept
-   while the comparator still answers as it did at zero trim, and a tie of 8 to 8 counts as a
-   flip, which clears the bit.
+2. The five magnitude bits are searched from the top by a majority of sixteen decisions a bit. A
+   bit is kept while the comparator still answers as it did at zero trim, and a tie of 8 to 8
+   counts as a flip, which clears the bit.
 3. The search stops at the largest code that does not flip the comparator, which can leave a
    whole step. The flip points of that code and of the next one up are therefore measured by
-   bisection to 0.05 mV, and the code whose flip point lies nearer zero is kept.
+   bisection to 0.05 mV, one decision a point, and the code whose flip point lies nearer zero is
+   kept.
+
+A majority of sixteen is settled once nine decisions answer one way, or eight the other, because
+a tie counts as a flip. The procedure therefore asks one decision at a time and stops there, which
+gives exactly the verdict of all sixteen. Away from a flip point the sign and each kept bit take
+nine decisions and each cleared bit eight, so a search takes 48 to 54 decisions in place of 96,
+and up to 96 only where noise splits the decisions. Each bisection takes two decisions for the
+ends of its ±1.95 mV bracket and seven halvings to 0.05 mV. A production trim with both
+bisections therefore takes about 70 decisions (71 and 69 on the two draws of dc16 at
+tt_1v20_27c, extracted comparator). Through DOUT9 at 10 MS/s each decision is one conversion of
+100 ns, so the decisions take about 7 µs, against 11.4 µs for 114 decisions with the full
+majorities. The tester's own time to set each input and code comes on top.
 
 The code is then held on the TRIM pins over the whole supply and temperature range. The
 residual offset is the worse of the held code's flip points at common modes of 0.600 and

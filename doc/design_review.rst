@@ -5,8 +5,11 @@ The plan was reviewed before design work by reading the specification and the pl
 simulated in the review. A second reading of the plan added three cases, listed after the first
 twelve, and a review of the revised trim pair added five more (16 to 20). After the comparator was
 first drawn, a review of the drawn block and of the converter's evidence added eight more (21 to
-28). Each finding below names the failing case, its severity, the fix now in the design, and the
-test or run that covers it.
+28). A review of the hand-drawn comparator and of the plan's revision for it added eight more (29
+to 36), and ran a few short ngspice checks of its own (the draw order, an operating point over
+mirrored trim tiles, one flip-point run). Each finding below names the failing case, its severity,
+the fix, and the test or run that covers it. A fix that belongs to the trim's redrawing is not in
+the design yet, and its row says so.
 
 .. list-table::
    :header-rows: 1
@@ -217,3 +220,72 @@ test or run that covers it.
      - minor
      - make tt builds the layout and its extraction first.
      - make tt on a clean clone.
+   * - 29
+     - dc16 trimmed one comparator and converted with another. ngspice draws each device's
+       mismatch in the order in which it reads the netlist, and the comparator was read after a
+       few bench parts in the trim deck and after both samplers, arrays and drivers in the
+       converter deck. At seed 1 with the kit's tt mismatch models one cap_cmim read before a
+       10.8/0.3 um device moved its delvto from -1.78 to +1.53 mV, and model_agreement read 2 to
+       4 LSB at every corner.
+     - serious
+     - The comparator is the first device read in the trim deck and in the converter's decks, so
+       one seed draws one die in both. A unit test reads every drawn parameter of the
+       comparator's kit devices in both decks with ngspice's show and fails on any difference.
+     - model_agreement and channel_offset on two draws a corner, tests/test_one_die.py.
+   * - 30
+     - The small trim segments are weaker a unit on the drawn block, because each segment's tail
+       node carries wiring that does not scale with the segment. At ss_1v08_0c (extracted) a unit
+       of segment 0 moved the flip point 0.62 mV and one of segment 4 1.21 mV, so the carries into
+       magnitudes 8 and 16 were 2.97 and 4.09 mV.
+     - serious
+     - The trim is to be drawn as 31 identical unit tiles, each with its own tail finger and short
+       tail node, grouped into segments by metal alone.
+     - The trim's redrawing, not built yet: the one-segment bench and worst_residual at every
+       corner, which stays in signoff/pending.
+   * - 31
+     - A full-trim code set at 1.2 V and 27 C moved 1.85 mV when held at ss_1v08_0c, which alone
+       exceeds the residual limit. Most of it is the trim pair's late start in each decision.
+     - serious
+     - Like units with small tail nodes that start with the input pair.
+     - The trim's redrawing, not built yet: the held code's drift in trim_range and worst_residual.
+   * - 32
+     - The drift budget left out the common-mode term. The full-trim shift changes 1.16 mV
+       between common modes of 0.600 and 0.573 V at ss_1v08_0c, because the input pair's gm
+       falls with the common mode while the trim pair's levels and tails stay put. Perfectly
+       binary units would still leave worst_residual at 0.56 + 1.16 = 1.72 mV.
+     - serious
+     - The input pair's tail is to hold its current within 1.5 % over the common-mode fall at
+       ss_1v08_0c, and trim_range's full-trim shift change gets a design target of 0.5 mV.
+     - The trim's redrawing, not built yet: worst_residual and residual_offset at both common
+       modes.
+   * - 33
+     - An acceptance of 10 % on the shift a unit was far too loose. Segment 4's unit 10 % stronger
+       than the rest makes the 15 to 16 carry about 2.9 mV.
+     - serious
+     - Acceptance is on the carries themselves, no step of trim_range above 1.3 mV at any corner.
+     - The trim's redrawing, not built yet: trim_range's largest step.
+   * - 34
+     - Mismatch, not wiring, sets the carries of small tiles. With 2.4/0.5 um tile tails and
+       0.3/0.6 um units the tail current has about 6 % sigma and the strength 4.5 %, which puts
+       the 15 to 16 carry near 1.9 mV at three sigma.
+     - serious
+     - Tile tails sized for about 1 % matching with their headroom checked at ss_1v08_0c and
+       0.573 V, trim_range over 20 seeds at ss_1v08_0c under make mismatch, and sub-binary
+       magnitude weights (1, 2, 4, 7, 14) if the three-sigma carry stays above 1.3 mV.
+     - The trim's redrawing, not built yet: the recorded three-sigma carry of make mismatch.
+   * - 35
+     - Tiles threaten the decision time, which kept 50 ps of margin at ss_1v08_0c. Unshared tile
+       drains would add 7 to 10 fF to each of dip and din.
+     - serious
+     - Mirrored tiles share drains, the p and n units lie in separate rows, dip and din keep at or
+       below 17 fF, and every drawing is gated on the decision bench at ss_1v08_0c and the
+       crossings.
+     - The trim's redrawing, not built yet: decision_time extracted at every corner and crossing.
+   * - 36
+     - Tiles grow every comparator bench, from about 105 to 183 transistors, and the trim bench
+       from about 264 to 370 CPU minutes, with no CPU line in the revision.
+     - serious
+     - A majority of sixteen is decided once nine decisions agree, which is exact on noise-free
+       transistors and takes a search from 96 decisions to 48 to 54.
+     - tests/test_trim.py (the code of sixteen decisions, and the decisions counted), and the
+       CPU of each bench in the whole run.

@@ -347,3 +347,25 @@ to be the cause. outp's Metal4 now runs on as far as outn's and the clock crosse
 Metal5. Routing the clock up the centre line instead put 0.12 fF more on din than on dip, which
 failed again. The bias capacitor's plate over one din row and a vref strap near outn each moved
 the balance by a tenth of a femtofarad, so both were placed to keep it.
+
+Trim code found on another die
+------------------------------
+
+model_agreement read 2 to 4 LSB at every corner once dc16 trimmed two mismatch draws a corner,
+with the converter below the model at every input. ngspice draws each device's mismatch in the
+order in which it reads the netlist, and the comparator was read after three rppd, two cap_cmim
+and eight kit cells in the trim deck but after the samplers, both arrays and every driver in the
+converter deck. One seed therefore gave the trim and the conversions two different comparators,
+and dc16 converted with a code found on the other one. The comparator is now the first device read
+in the trim deck, in chows_core and in the convert deck, and tests/test_one_die.py compares every
+drawn parameter of its kit devices in the two decks. With that, dc16 at tt_1v20_27c (two draws,
+`signoff sim` by hand, extracted comparator) read model_agreement of 1 LSB and channel offsets of
+-0.216 and +0.216 mV.
+
+Device names cut short by show
+------------------------------
+
+The first one-die test found none of the comparator's devices in ngspice's answer, because show
+prints a device name cut to about twenty characters in its table (n.xdut.xbias_resistor for
+n.xdut.xbias_resistor.nr1). The test now has ngspice echo each full name before its show command
+and reads the values under that name.

@@ -31,8 +31,9 @@ difference times a ratio of like devices. The tail bias is fed from VREF, so the
 not follow the supply.
 
 The production procedure runs at 1.2 V and 27 C. It takes the sign from a majority of sixteen
-decisions at zero trim and searches the five magnitude bits from the top, sixteen decisions a bit,
-a tie counting as a flip. The search stops at the largest code that does not flip the comparator,
+decisions at zero trim and searches the five magnitude bits from the top with a majority of
+sixteen a bit, a tie counting as a flip. A majority is settled, and no more decisions are asked,
+once nine decisions answer as at zero trim or eight flip. The search stops at the largest code that does not flip the comparator,
 so the procedure then measures the flip points of that code and of the next one up by bisection,
 and keeps the nearer. The code is then held at every supply and temperature. The trim bench clocks
 the comparator through sg13g2_lgcp_1 in ten cycles of sixteen, as the converter does, changes codes
@@ -179,6 +180,11 @@ and dc16 runs two draws at every corner where it ran one. The 35 minutes that th
 are therefore out of reach with these benches.
 
 ## Use
+
+`make setup` makes a virtual environment in build/venv with any python3 from 3.11 on and installs
+requirements.txt into it, because a distribution's python3 refuses pip outside one. Every Python
+step of the Makefile and of the sign-off benches runs from it, and every target below sets it up
+first.
 
 `make tt` sets up what it needs, builds the controller for co-simulation, draws and extracts the
 comparator, converts sixteen DC inputs from -0.84 V to +0.84 V at tt_1v20_27c on transistors and
