@@ -279,8 +279,8 @@ gives exactly the verdict of all sixteen. Away from a flip point the sign and ea
 nine decisions and each cleared bit eight, so a search takes 48 to 54 decisions in place of 96,
 and up to 96 only where noise splits the decisions. Each bisection takes two decisions for the
 ends of its ±1.95 mV bracket and seven halvings to 0.05 mV. A production trim with both
-bisections therefore takes about 70 decisions (71 and 69 on the two draws of dc16 at
-tt_1v20_27c, extracted comparator). Through DOUT9 at 10 MS/s each decision is one conversion of
+bisections therefore takes about 70 decisions (66 to 75 over the 60 draws of the trim bench in
+the whole run, extracted comparator). Through DOUT9 at 10 MS/s each decision is one conversion of
 100 ns, so the decisions take about 7 µs, against 11.4 µs for 114 decisions with the full
 majorities. The tester's own time to set each input and code comes on top.
 
@@ -292,6 +292,44 @@ corner and prints the offset before trim, the chosen code and the residual. On t
 decision that the procedure reads is the polarity decision of one conversion, which DOUT9
 carries. The procedure has been run only on the comparator's own bench, not through DOUT9 of the
 whole macro.
+
+Residual and channel offset
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The beamformer sums channels, so the offset that they share is that of the trimmed converter at
+its pins. dc16 trims each draw's comparator by the production procedure, converts the sixteen DC
+inputs with that code on the same die, and prints channel_offset_mv, the input at which the
+best-fit line of the sixteen codes crosses code 511.5. A row of the project's own holds it within
+±1.5 mV at every corner. The sampler's switch adds about 13 µV of mismatch on the 3.2 pF array,
+so the channel offset follows the comparator's held flip points at 0.600 and 0.573 V, which dc16
+prints beside it. On the six draws it lay within 0.35 mV of the nearer of them.
+
+.. list-table:: Offsets after trim (whole run)
+   :header-rows: 1
+
+   * - Figure
+     - tt_1v20_27c
+     - ss_1v08_0c
+     - ff_1v32_85c
+     - Source
+   * - residual_offset, 20 draws
+     - 0.046 to 0.655 mV
+     - 0.025 to 0.879 mV
+     - 0.086 to 2.707 mV
+     - extracted
+   * - channel_offset_mv, two draws
+     - -0.216 and +0.216 mV
+     - 0.000 and -0.216 mV
+     - -0.539 and -0.323 mV
+     - schematic, extracted comparator
+   * - trim codes of those draws
+     - 32 and 36
+     - 0 and 35
+     - 33 and 36
+     - schematic, extracted comparator
+
+A code that moves by one at one of the sixteen inputs moves the fit's crossing by about 0.11 mV,
+so the figures fall on a few values.
 
 Trim characteristic
 ~~~~~~~~~~~~~~~~~~~
@@ -336,9 +374,9 @@ of the drawn seeds.
      - 3.90 mV
      - 2.70 mV
    * - CPU time of the run
-     - 7.47 min
-     - 8.96 min
-     - 8.46 min
+     - 9.57 min
+     - 10.19 min
+     - 8.42 min
 
 On the drawn block the steps are not binary. At ss_1v08_0c (trim_range, whole run, extracted) the
 small segments shift the flip point
@@ -347,8 +385,8 @@ magnitudes 8 and 16 are the largest steps, 2.97 and 4.09 mV. On the schematic wi
 wiring budgets added the per-segment tails had brought the largest step to 1.39 mV at
 ss_1v08_0c (Design failures, section Trim carries compressed by a shared tail), so the drawn
 segment tails are the likely cause. worst_residual is a row of the project's own and is missed at
-every corner. The binding residual_offset row is held over the 20 drawn seeds, whose offsets before trim fell
-between -4.8 and +6.9 mV, inside the range of the small steps.
+every corner. The binding residual_offset row is missed by the one of its 60 draws whose offset
+before trim (8.18 mV at ff_1v32_85c) falls in the 7 to 8 carry.
 
 Gain error
 ----------
@@ -360,8 +398,8 @@ and the top-plate wiring. The sampled input is not scaled, so the gain from inpu
 does not correct it.
 
 The dc16 bench measures the gain error as the slope of the best-fit line through the sixteen DC
-codes against the ideal slope of 1/LSB. The whole run gave +1.77 to +1.78 %, +1.69 to +1.70 %
-and +1.89 to +1.92 % at tt_1v20_27c, ss_1v08_0c and ff_1v32_85c over two mismatch draws a corner
+codes against the ideal slope of 1/LSB. The whole run gave +1.80 %, +1.69 to +1.72 %
+and +1.89 to +1.93 % at tt_1v20_27c, ss_1v08_0c and ff_1v32_85c over two mismatch draws a corner
 (schematic with the extracted comparator). Read as Cp alone, these put Cp at 55 to 62 fF a side,
 1.7 to 1.9 % of Ctot and within the 3 % of the design budget, and the full scale at ±0.883 to
 ±0.885 V, against 106 to 123 fF with the first drawing of the comparator. The ±0.84 V test
@@ -403,35 +441,37 @@ its end-point line.
      - 3,542 to 3,544 fF
      - cdac measured by AC
    * - Cp on one top plate
-     - 55.1 to 57.7 fF
-     - 57.8 to 60.6 fF
+     - 56.1 to 57.1 fF
+     - 58.9 to 59.9 fF
      - window step of the core with the extracted comparator
    * - comparator noise
      - 0.154 to 0.157 mV rms
      - 0.150 to 0.152 mV rms
      - .noise of the extracted comparator
    * - DAC settling time constant
-     - 0.144 to 0.146 ns
-     - 0.175 to 0.178 ns
+     - 0.142 to 0.146 ns
+     - 0.173 to 0.180 ns
      - window step of 256 units through the drivers
    * - sampler alone, SNDR at 4.9 MHz
-     - 92.9 to 96.7 dB
-     - 82.9 to 85.8 dB
+     - 96.8 to 97.5 dB
+     - 86.0 to 87.0 dB
      - both samplers on the core, 32 coherent samples
    * - worst SNDR over 200 instances
-     - 60.52 to 60.64 dB
-     - 60.33 to 60.67 dB
+     - 60.41 to 60.63 dB
+     - 60.37 to 60.61 dB
      - model
    * - worst DNL over 200 instances
-     - 0.369 to 0.422 LSB
-     - 0.373 to 0.603 LSB
+     - 0.365 to 0.516 LSB
+     - 0.356 to 0.486 LSB
      - model
 
 The ss_1v08_0c DNL is printed by the same runs but not held, because the dnl row draws its
 samples at the typical corner. The dc16 bench runs the same model without array mismatch or noise
 on the sixteen DC inputs with the corner's Cp, settling, held trim code and flip points, and it
-reads 2 to 4 LSB above the trimmed transistors with mismatch (section What is not met). A planted sampler fault, its boost capacitor drawn
-4 µm square, takes the model's SNDR at ss_1v08_0c to 16.5 to 16.6 dB (whole run).
+reads within 1 LSB of the trimmed transistors on both draws at every corner (whole run). The
+flip points are those of the comparator that converts, because the comparator is the first
+device read in the trim deck and in the converter deck, so one seed draws one die in both. A planted sampler fault, its boost capacitor drawn
+4 µm square, takes the model's SNDR at ss_1v08_0c to 16.5 to 16.7 dB (whole run).
 
 Late decisions
 ~~~~~~~~~~~~~~
@@ -461,8 +501,8 @@ the model bench runs the regeneration deck at its corner and sample.
      - none
      - 0.0004 to 0.12 %
    * - worst SNDR over 200 instances
-     - 60.52 to 60.64 dB
-     - 60.33 to 60.67 dB
+     - 60.41 to 60.63 dB
+     - 60.37 to 60.61 dB
 
 At typical every input is resolved. At ss_1v08_0c a draw whose comparator regenerates slowly
 leaves inputs within about 10 µV of its flip point unresolved, and about one decision in a
@@ -508,7 +548,8 @@ Results
 -------
 
 The figures come from one whole run of ``.ci/run``, both configurations, in a clean clone with an
-empty HOME at the commit that drew the comparator by hand (commit be9e26b, whose run is described under CPU). Figures of the comparator
+empty HOME at the commit that trims and converts one die (commit aa28c48, whose run the README's
+section CPU describes). Figures of the comparator
 and its trim come from its extracted layout, the converter figures from the schematic with the
 extracted comparator in it, and the model's from the model with block figures that the model bench
 simulated at the same corner. A limit is the specification's unless the row says it is the
@@ -533,22 +574,28 @@ draws gives the range over them.
      - schematic, extracted comparator
    * - dc_linearity, the same after the production trim, two draws a corner
      - at most 2 LSB
-     - 0.482 to 0.525 LSB
-     - 0.437 to 0.541 LSB
-     - 0.529 to 0.588 LSB
+     - 0.497 LSB
+     - 0.456 to 0.515 LSB
+     - 0.497 to 0.515 LSB
      - schematic, extracted comparator
    * - gain_error, gain error, two draws a corner
      - reported
-     - 1.771 to 1.78 %
-     - 1.69 to 1.695 %
-     - 1.891 to 1.917 %
+     - 1.799 %
+     - 1.693 to 1.716 %
+     - 1.889 to 1.926 %
      - schematic, extracted comparator
    * - model_agreement, sixteen DC codes, model against transistors, two draws a corner
      - at most 1 LSB
-     - 2 to 3 LSB
-     - 2 LSB
-     - 3 to 4 LSB
+     - 1 LSB
+     - 1 LSB
+     - 1 LSB
      - model and schematic
+   * - channel_offset, input at which the fit crosses code 511.5, two draws a corner (own row)
+     - within ±1.5 mV
+     - -0.216 and +0.216 mV
+     - 0.000 and -0.216 mV
+     - -0.539 and -0.323 mV
+     - schematic, extracted comparator
    * - gate_level_tt, kit-cell controller against RTL, three DC inputs
      - at most 1 LSB
      - 0 LSB
@@ -563,21 +610,21 @@ draws gives the range over them.
      - schematic, extracted comparator
    * - residual_offset, held code, worst of 20 seeds
      - at most 1.5 mV
-     - 0.056 to 0.909 mV
-     - 0.076 to 1.122 mV
-     - 0.137 to 0.899 mV
+     - 0.046 to 0.655 mV
+     - 0.025 to 0.879 mV
+     - 0.086 to 2.707 mV
      - extracted
    * - residual_offset_stretch, the same
      - at most 0.75 mV
-     - 0.056 to 0.909 mV
-     - 0.076 to 1.122 mV
-     - 0.137 to 0.899 mV
+     - 0.046 to 0.655 mV
+     - 0.025 to 0.879 mV
+     - 0.086 to 2.707 mV
      - extracted
    * - offset_before_trim, 20 seeds
      - reported
-     - -4.177 to 6.268 mV
-     - -3.999 to 5.68 mV
-     - -4.844 to 6.922 mV
+     - -5.945 to 6.425 mV
+     - -5.127 to 5.47 mV
+     - -6.122 to 8.183 mV
      - extracted
    * - trim_range, smaller span
      - at least 30 mV
@@ -593,13 +640,13 @@ draws gives the range over them.
      - extracted
    * - decision_time, at 1 mV, lgcp_1 clock and the controller's load
      - at most 2 ns
-     - 1.146 to 1.147 ns
-     - 1.95 to 1.951 ns
-     - 0.83 to 0.833 ns
+     - 1.147 ns
+     - 1.950 ns
+     - 0.833 ns
      - extracted
    * - dnl, worst of 200 DAC instances
      - at most 0.8 LSB
-     - 0.369 to 0.422 LSB
+     - 0.365 to 0.516 LSB
      - 
      - 
      - model
@@ -612,13 +659,13 @@ draws gives the range over them.
    * - sndr, at 4.9 MHz, worst of 200 instances
      - at least 57 dB
      - 
-     - 60.33 to 60.67 dB
+     - 60.37 to 60.61 dB
      - 
      - model
    * - sndr_stretch, the same
      - at least 59 dB
      - 
-     - 60.33 to 60.67 dB
+     - 60.37 to 60.61 dB
      - 
      - model
    * - logic_bench, failed cases
@@ -667,10 +714,10 @@ draws gives the range over them.
 The gates bench draws 180.3 µW from VDD at tt_1v20_27c with the kit-cell controller, and 32.0 µW
 from VREF, which feeds the drivers' last stage, the trim divider and the comparator's tail bias
 (schematic with the extracted comparator, whole run). With the worst model SNDR at ss_1v08_0c,
-60.33 dB or 9.73 effective bits, the Walden figure of merit P/(2^ENOB x fs) is 21.2 fJ a
-conversion step on VDD alone and 25.0 fJ with VREF. model_agreement is missed at every corner
-and worst_residual and sampler_stress are rows of the project's own that are missed (section
-What is not met).
+60.37 dB or 9.74 effective bits, the Walden figure of merit P/(2^ENOB x fs) is 21.1 fJ a
+conversion step on VDD alone and 24.9 fJ with VREF. residual_offset is missed by one die at
+ff_1v32_85c, and worst_residual and sampler_stress are rows of the project's own that are missed
+(section What is not met).
 
 The flow rows stand at tt_1v20_27c in the sign-off, because the flow script times its own slow
 and fast corners. The drawn comparator passes the kit's DRC with no error and matches its
@@ -687,12 +734,13 @@ project's own script measures the latch-up rule LU.b on every point of each N+ s
 
    Model spectrum of a −0.5 dBFS tone at 4.9 MHz, ss_1v08_0c. Generated by
    doc/plots/spectrum.py (seed 4900) from the blocks.json of the model bench at ss_1v08_0c,
-   sample 1, of the whole run.
+   sample 1, of the whole run at commit be9e26b, before the comparator was read first in the
+   trim deck.
 
 .. figure:: linearity.png
 
    DNL and INL of one DAC instance (model, seed 1). Generated by doc/plots/linearity.py from the
-   same blocks.json of the whole run.
+   same blocks.json of that run.
 
 What is not met
 ---------------
@@ -704,8 +752,8 @@ the following.
   ff_1v32_85c against 1.5 mV.
   On the drawn block the small trim segments are weaker a unit than the large ones, so the carries
   into magnitudes 8 and 16 are 2.97 and 4.09 mV at ss_1v08_0c, and a code set at 1.2 V and 27 C
-  drifts up to 1.85 mV when held there. The 20 drawn seeds meet residual_offset at every corner,
-  but an offset that falls in the largest gap would not.
+  drifts up to 1.85 mV when held there. One of the 60 drawn dies falls in such a gap and misses
+  residual_offset.
 * The drawn comparator misses its wiring budgets on dip and din (17.0 and 17.2 fF against 10 fF),
   on outp and outn (12.2 and 12.1 fF against 5 fF) and on the tail (38.5 fF against 15 fF), and
   its area budget (6,359 µm² against 3,000 µm²). dip and din are balanced within 0.16 fF, which is
@@ -715,11 +763,11 @@ the following.
   crossings (Design failures, section Sampler stress after three more attempts).
 * The whole converter finds no operating point at time zero at ss_1v08_0c with a differential
   input near full scale (section First conversion after power-up).
-* model_agreement reads 2 to 4 LSB against 1 LSB at every corner. With mismatch the transistor
-  converter reads 1 to 4 codes below the model at every one of the sixteen inputs, with the same
-  sign for both draws at all three corners. Without mismatch the convert bench and the model agree
-  code for code at tt_1v20_27c, and the trim bench finds no such offset in the comparator with the
-  same draw, so an offset of the converter that depends on mismatch and that the comparator bench
-  does not see is not in the model yet. Kickback onto the floating top plates is the first suspect.
-* residual_offset_stretch is a stretch row and gates nothing. 6 of the 60 residuals lie above
+* residual_offset reads 2.707 mV at ff_1v32_85c on one die of 20 against 1.5 mV, and at most
+  1.376 mV on the other 59 draws of the three corners. That die's offset before trim, 8.18 mV,
+  falls in the 7 to 8 carry, whose codes flip at -1.63 and +1.84 mV in production, and the code
+  kept flips at -2.71 mV when held at 1.32 V and 85 C. This is the gap that worst_residual bounds.
+  The 20 draws are other dies than before, because the comparator is now the first device that
+  the trim deck reads, so the row had been met only by where the earlier seeds fell.
+* residual_offset_stretch is a stretch row and gates nothing. 9 of the 60 residuals lie above
   0.75 mV (Results).

@@ -369,3 +369,22 @@ The first one-die test found none of the comparator's devices in ngspice's answe
 prints a device name cut to about twenty characters in its table (n.xdut.xbias_resistor for
 n.xdut.xbias_resistor.nr1). The test now has ngspice echo each full name before its show command
 and reads the values under that name.
+
+Channel offset held at typical alone
+------------------------------------
+
+The first whole run with the channel_offset row judged it at tt_1v20_27c only, because a row with
+samples and no corners list is held at the typical corner. dc16 had printed the channel offset at
+ss_1v08_0c and ff_1v32_85c in the same run, but no row read it there. The row now lists the three
+corners, as dc_linearity does.
+
+Residual offset of one die in the 7 to 8 carry
+----------------------------------------------
+
+Once the comparator was read first in the trim deck, the 20 draws of the trim bench at each corner
+were other dies, and one of them (ff_1v32_85c, sample 6, extracted) had an offset before trim of
+8.18 mV. The search kept code 39 (magnitude 7), which flipped at -1.63 mV in production, while code
+40 flipped at +1.84 mV, and code 39 held at 1.32 V and 85 C flipped at -2.71 mV against the 1.5 mV
+limit. The gap is the carry that worst_residual already bounds at 2.7 to 3.9 mV, so the earlier 20
+draws had met the row only by where they fell. No fix is in yet. The mend is the trim of like unit
+tiles with short tail nodes, and residual_offset stays in signoff/pending until then.

@@ -96,8 +96,8 @@ and din, or between outp and outn, made the extracted comparator decide the same
 ## Results
 
 The figures below come from one whole run of `.ci/run` (both configurations, `make check`) in a
-clean clone of this tree with an empty HOME, at the commit that drew the comparator by hand and
-recorded its crossings (commit be9e26b, whose run is described under CPU). Figures of the comparator and its trim come from its
+clean clone of this tree with an empty HOME, at the commit that trims and converts one die (commit
+aa28c48, whose run is described under CPU). Figures of the comparator and its trim come from its
 extracted layout, the converter figures from the schematic with the extracted comparator in it,
 and the model rows from the model with block figures simulated at the same corner. A row with
 mismatch gives the range over its draws. A blank cell is a corner at which the row is not held.
@@ -105,21 +105,22 @@ mismatch gives the range over its draws. A blank cell is a corner at which the r
 | Row | Limit | tt_1v20_27c | ss_1v08_0c | ff_1v32_85c | Source |
 |---|---|---|---|---|---|
 | conversion_tt, sixteen DC inputs untrimmed, distance from the best-fit line | at most 2 LSB | 0.468 LSB |  |  | schematic, extracted comparator |
-| dc_linearity, the same after the production trim, two draws a corner | at most 2 LSB | 0.482 to 0.525 LSB | 0.437 to 0.541 LSB | 0.529 to 0.588 LSB | schematic, extracted comparator |
-| gain_error, gain error, two draws a corner | reported | 1.771 to 1.78 % | 1.69 to 1.695 % | 1.891 to 1.917 % | schematic, extracted comparator |
-| model_agreement, sixteen DC codes, model against transistors, two draws a corner | at most 1 LSB | 2 to 3 LSB | 2 LSB | 3 to 4 LSB | model and schematic |
+| dc_linearity, the same after the production trim, two draws a corner | at most 2 LSB | 0.497 LSB | 0.456 to 0.515 LSB | 0.497 to 0.515 LSB | schematic, extracted comparator |
+| gain_error, gain error, two draws a corner | reported | 1.799 % | 1.693 to 1.716 % | 1.889 to 1.926 % | schematic, extracted comparator |
+| model_agreement, sixteen DC codes, model against transistors, two draws a corner | at most 1 LSB | 1 LSB | 1 LSB | 1 LSB | model and schematic |
+| channel_offset, input at which the fit crosses code 511.5, two draws a corner (own row) | within ±1.5 mV | -0.216 and +0.216 mV | 0.000 and -0.216 mV | -0.539 and -0.323 mV | schematic, extracted comparator |
 | gate_level_tt, kit-cell controller against RTL, three DC inputs | at most 1 LSB | 0 LSB |  |  | schematic, extracted comparator |
 | power, VDD with the controller | at most 300 uW | 180.3 uW |  |  | schematic, extracted comparator |
-| residual_offset, held code, worst of 20 seeds | at most 1.5 mV | 0.056 to 0.909 mV | 0.076 to 1.122 mV | 0.137 to 0.899 mV | extracted |
-| residual_offset_stretch, the same | at most 0.75 mV | 0.056 to 0.909 mV | 0.076 to 1.122 mV | 0.137 to 0.899 mV | extracted |
-| offset_before_trim, 20 seeds | reported | -4.177 to 6.268 mV | -3.999 to 5.68 mV | -4.844 to 6.922 mV | extracted |
+| residual_offset, held code, worst of 20 seeds | at most 1.5 mV | 0.046 to 0.655 mV | 0.025 to 0.879 mV | 0.086 to 2.707 mV | extracted |
+| residual_offset_stretch, the same | at most 0.75 mV | 0.046 to 0.655 mV | 0.025 to 0.879 mV | 0.086 to 2.707 mV | extracted |
+| offset_before_trim, 20 seeds | reported | -5.945 to 6.425 mV | -5.127 to 5.47 mV | -6.122 to 8.183 mV | extracted |
 | trim_range, smaller span | at least 30 mV | 34.05 mV | 34.63 mV | 33.45 mV | extracted |
 | worst_residual, half the largest gap plus the held code's drift (own row) | at most 1.5 mV | 2.767 mV | 3.895 mV | 2.695 mV | extracted |
-| decision_time, at 1 mV, lgcp_1 clock and the controller's load | at most 2 ns | 1.146 to 1.147 ns | 1.95 to 1.951 ns | 0.83 to 0.833 ns | extracted |
-| dnl, worst of 200 DAC instances | at most 0.8 LSB | 0.369 to 0.422 LSB |  |  | model |
+| decision_time, at 1 mV, lgcp_1 clock and the controller's load | at most 2 ns | 1.147 ns | 1.950 ns | 0.833 ns | extracted |
+| dnl, worst of 200 DAC instances | at most 0.8 LSB | 0.365 to 0.516 LSB |  |  | model |
 | missing_codes, the same instances | 0 | 0 |  |  | model |
-| sndr, at 4.9 MHz, worst of 200 instances | at least 57 dB |  | 60.33 to 60.67 dB |  | model |
-| sndr_stretch, the same | at least 59 dB |  | 60.33 to 60.67 dB |  | model |
+| sndr, at 4.9 MHz, worst of 200 instances | at least 57 dB |  | 60.37 to 60.61 dB |  | model |
+| sndr_stretch, the same | at least 59 dB |  | 60.37 to 60.61 dB |  | model |
 | logic_bench, failed cases | 0 | 0 |  |  | RTL in Icarus |
 | logic_reset, unknown output bits after 25 resets | 0 | 0 |  |  | RTL in Icarus |
 | flow_violations, routing and DRC markers | 0 | 0 |  |  | routed controller |
@@ -128,32 +129,37 @@ mismatch gives the range over its draws. A blank cell is a corner at which the r
 | sampler_stress, largest gate voltage lasting 0.2 ns (own row) | at most 1.32 V | 1.2240 V | 1.1613 V | 1.3235 V | schematic |
 | power_up, codes from the second conversion after a ramp (own row) | at most 2 LSB | 0 LSB | 0 LSB | 0 LSB | schematic, extracted comparator |
 
-Three rows are missed, and signoff/pending lists each with its figure: model_agreement (2 to 4
-LSB, the converter with mismatch reads below the model at every input), worst_residual (a row of
-the project's own, missed at every corner by the trim carries of the drawn block) and
-sampler_stress (a row of the project's own, after three recorded attempts). residual_offset_stretch
-gates nothing, and 6 of its 60 residuals lie above 0.75 mV. dc16 set trim codes 32 and 1 at
-tt_1v20_27c, 1 and 0 at ss_1v08_0c, and 33 and 1 at ff_1v32_85c for its two draws (code 32 is the
-sign bit alone, which trims nothing). The gates bench also drew 32.0 uW from VREF at typical, so
-with the worst model SNDR at ss_1v08_0c (60.33 dB) the Walden figure of merit is 21.2 fJ a
-conversion step on VDD alone and 25.0 fJ with VREF.
+Three rows are missed, and signoff/pending lists each with its figure. residual_offset is missed
+at ff_1v32_85c by one die of 20 (2.707 mV), whose offset before trim of 8.18 mV falls in the 7 to
+8 carry of the drawn trim. worst_residual, a row of the project's own, shows the same carries at
+every corner. sampler_stress, a row of the project's own, is missed after three recorded attempts.
+The 20 draws of the trim bench are other dies than in earlier runs, because the comparator is now
+the first device that the trim deck reads, so the residual_offset row was met before only by
+where those seeds fell. residual_offset_stretch gates nothing, and 9 of its 60 residuals lie above
+0.75 mV.
+
+The channel offset of the trimmed converter stays within ±0.54 mV on all six draws, and within a
+few tenths of a millivolt of the comparator's held flip points, which dc16 prints beside it. dc16
+set trim codes 32 and 36 at tt_1v20_27c, 0 and 35 at ss_1v08_0c, and 33 and 36 at ff_1v32_85c
+(code 32 is the sign bit alone, which trims nothing), each in 66 to 73 decisions. The gates bench
+also drew 32.0 uW from VREF at typical, so with the worst model SNDR at ss_1v08_0c (60.37 dB) the
+Walden figure of merit is 21.1 fJ a conversion step on VDD alone and 24.9 fJ with VREF.
 
 The drawn comparator passes the kit's DRC with no error and matches its schematic in LVS, and its
-wiring and area rows are given under Layout. The five planted faults are short_pair_tail (the input pair's tail drawn with two fingers, for
-decision_time), short_trim_tail (segment 4's tail with two fingers, for trim_range),
-small_boost_capacitor (for sndr), window_restore_sense (for logic_bench) and
-pair_source_on_trim_tail (for LVS), and the whole run caught all five: the decision took 3.07 to
-3.10 ns at every corner, the span fell to 18.7 to 19.3 mV, the SNDR to 16.5 to 16.6 dB, the
-controller's bench failed 2,075 cases, and LVS failed.
+wiring and area rows are given under Layout. The five planted faults are short_pair_tail (the
+input pair's tail drawn with two fingers, for decision_time), short_trim_tail (segment 4's tail
+with two fingers, for trim_range), small_boost_capacitor (for sndr), window_restore_sense (for
+logic_bench) and pair_source_on_trim_tail (for LVS), and the whole run caught all five: the
+decision took 3.07 to 3.10 ns at every corner, the span fell to 18.7 to 19.3 mV, the SNDR to 16.5
+to 16.7 dB, the controller's bench failed 2,075 cases, and LVS failed.
 
 ## Mismatch
 
 `make mismatch SEEDS=20` was not run for the drawn block as it now stands. The residual_offset row
-of the whole run below draws 20 seeds at every corner on the extracted comparator, and the trim
-bench was run once more by hand at ss_1v08_0c with the same 20 seeds before the whole run
-(`signoff sim signoff/chows.toml trim --corner ss_1v08_0c --samples 20`), which gave residuals of
-0.08 to 1.12 mV and offsets before trim of -4.0 to +5.7 mV. trim_range, the largest step and
-decision time were not run with mismatch.
+of the whole run above draws 20 seeds at every corner on the extracted comparator. The trim bench
+was run once by hand with the same seeds at the three corners before the whole run (`signoff sim
+signoff/chows.toml trim --corner tt_1v20_27c,ss_1v08_0c,ff_1v32_85c --samples 20`), and gave the
+same figures. trim_range, the largest step and decision time were not run with mismatch.
 
 ## CPU
 
@@ -163,21 +169,26 @@ trim_range, model and flow benches print their own CPU time.
 
 | Bench | Runs in CI | Simulated per run | Time per run | Plan's budget |
 |---|---|---|---|---|
-| convert | 1 | 1.7 us | 18 min wall | 13 min |
-| dc16 | 6 | the production trim, the model's block runs, then 1.7 us | about 24 min wall | 14 min |
-| gates | 1 | 0.4 us with RTL, then 0.4 us with kit cells | 28 min wall | 23 min |
-| trim | 60 | 2.0 to 2.2 us of extracted comparator in one ngspice process | 4.10, 4.63 and 4.39 CPU min, the means at tt, ss and ff | 2 min |
-| trim_range | 3, and 3 under the trim fault | 4.1 us | 7.5, 9.0 and 8.5 CPU min at tt, ss and ff | 3.5 min |
-| model | 6, and 3 under the model fault | matching, step, sampler, regeneration, .noise and the production trim, then the model | 8.1 to 9.1 CPU min | 2 min |
-| flow | 1 | the stock flow on the controller, two corners timed | 1.1 CPU min | 5 min |
+| convert | 1 | 1.7 us | 15 min wall | 13 min |
+| dc16 | 6 | the production trim, the model's block runs, then 1.7 us | 18 to 19 min wall | 14 min |
+| gates | 1 | 0.4 us with RTL, then 0.4 us with kit cells | 23 min wall | 23 min |
+| trim | 60 | 1.61, 1.74 and 1.76 us of extracted comparator in one ngspice process, the means at tt, ss and ff | 4.00, 4.49 and 4.36 CPU min, the means at tt, ss and ff | 2 min |
+| trim_range | 3, and 3 under the trim fault | 4.1 us | 9.6, 10.2 and 8.4 CPU min | 3.5 min |
+| model | 6, and 3 under the model fault | matching, step, sampler, regeneration, .noise and the production trim, then the model | 8.4 to 9.9 CPU min | 2 min |
+| flow | 1 | the stock flow on the controller, two corners timed | 1.3 CPU min | 5 min |
 
-The whole `.ci/run` of commit be9e26b ran the comparator configuration in about a minute, the
-models configuration's rows in 4,264 s and its planted faults in 1,036 s, about 90 minutes in all
-with every core busy. It ended with exit 2 on one item outside the pending list, model_agreement,
-which signoff/pending now lists, so every other item was met or pending. The trim bench's transient doubled against the last drawing's, because it now
-clocks the comparator ten cycles in sixteen and lets the level taps settle after every new code,
-and dc16 runs two draws at every corner where it ran one. The 35 minutes that the work aimed at
-are therefore out of reach with these benches.
+A production trim now takes 66 to 75 decisions (mean 69.8 over the 60 trim runs) where it took
+about 114 with full majorities, and the trim bench's transient fell from 2.0 to 2.2 us to 1.6 to
+1.8 us. Its CPU time a run fell only from 4.10, 4.63 and 4.39 to 4.00, 4.49 and 4.36 minutes,
+because the settling after each reset and each new code and the held code's three bisections are
+not shortened, and a simulated nanosecond cost about a quarter more CPU time than in the earlier
+run, for a reason that was not looked into.
+The whole `.ci/run` of commit aa28c48 ran the comparator configuration in about a minute, the
+models configuration's rows in 4,076 s and its planted faults in 1,395 s, 5,559 s in all with
+every core busy, and ended with exit 0 and both configurations SIGNOFF OPEN. The 35 minutes that
+the work aimed at are out of reach with these benches. After that run the channel_offset row was
+given its three corners, which it had been held at typical alone (Design failures), so its ss and
+ff figures above were printed by the run's dc16 benches but not yet judged by a row.
 
 ## Use
 
