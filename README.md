@@ -33,9 +33,9 @@ not follow the supply.
 The production procedure runs at 1.2 V and 27 C. It takes the sign from a majority of sixteen
 decisions at zero trim and searches the five magnitude bits from the top with a majority of
 sixteen a bit, a tie counting as a flip. A majority is settled, and no more decisions are asked,
-once nine decisions answer as at zero trim or eight flip. The search stops at the largest code that does not flip the comparator,
-so the procedure then measures the flip points of that code and of the next one up by bisection,
-and keeps the nearer. The code is then held at every supply and temperature. The trim bench clocks
+once nine decisions answer as at zero trim or eight flip. The search stops at the largest code
+that does not flip the comparator, so the procedure then measures the flip points of that code
+and of the next one up by bisection, and keeps the nearer. The code is then held at every supply and temperature. The trim bench clocks
 the comparator through sg13g2_lgcp_1 in ten cycles of sixteen, as the converter does, changes codes
 without a reset and lets the level taps settle 60 ns after each new code and 200 ns after a reset.
 It measures the offset before trim and the residual at common modes of 0.600 and 0.573 V with the
