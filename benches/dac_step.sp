@@ -66,7 +66,8 @@ xdriver_l2 in_l2 l2 vdd_drivers vref vss driver units=2
 xdriver_l1 in_l1 l1 vdd_drivers vref vss driver units=1
 
 * sampler and array
-xsampler vin top clks vdd_sampler vss sampler
+* RST_N high, as while the converter runs
+xsampler vin top clks vdd_sampler vdd_sampler vss sampler
 xcdac top a256 b256 a128 b128 a64 b64 a32 b32 l16 l8 l4 l2 l1 vss cdac
 * estimate of the comparator's input gates until its cell is drawn
 xcomparator_load top vss cparasitic c=20f

@@ -40,7 +40,7 @@ def circuit(controller):
         lines += [
             ".include $ROOT/cells/chows_core.spice",
             ".include $ROOT/benches/controller.inc",
-            "xcore vdd 0 vref vinp vinn clks comp_clk dec",
+            "xcore vdd 0 vref vinp vinn clks rst_n comp_clk dec",
             CORE_PINS + " chows_core",
         ]
     else:

@@ -29,9 +29,12 @@ vinn input_n 0 pwl(0 {vcm} 10n {vcm} 11n {vcm - 0.225})
 xinput_p input_p vinp 0 rppd w=2u l=0.5u
 xinput_n input_n vinn 0 rppd w=2u l=0.5u
 
-* sample clock
+* sample clock and reset
+* RST_N is low for the first 2 ns, as in the converter benches.
 vclks clks_source 0 pwl(0 {vdd} 4.95n {vdd} 5.05n 0 19.95n 0 20.05n {vdd} 44.95n {vdd} 45.05n 0)
 xclks clks clks_source bench 0 sg13g2_buf_4
+vreset reset_source 0 pwl(0 0 2n 0 2.1n {vdd})
+xreset rst_n reset_source bench 0 sg13g2_buf_1
 
 * comparator in reset, trim at zero
 vlow low_source 0 0
@@ -57,7 +60,7 @@ vstep_up step_up_source 0 pwl(0 0 {step_start} 0 {step_start + 0.1n} {vdd})
 xstep_down p_a3 step_down_source bench 0 sg13g2_buf_1
 xstep_up n_b3 step_up_source bench 0 sg13g2_buf_1
 
-xcore vdd 0 vref vinp vinn clks comp_clk dec
+xcore vdd 0 vref vinp vinn clks rst_n comp_clk dec
 + p_a3 high high high low low low low high high high high high
 + high high high high n_b3 low low low high high high high high
 + trim5 trim4 trim3 trim2 trim1 trim0 chows_core

@@ -25,11 +25,14 @@ vinn input_n 0 sin({vcm} {amplitude/2} {frequency} 0 0 180)
 xinput_p input_p vinp 0 rppd w=2u l=0.5u
 xinput_n input_n vinn 0 rppd w=2u l=0.5u
 
-* sample clock
-* High for 25 ns a period, as in the converter. The run starts in track, and the first sample, at
-* first_fall, is not read, because the boost capacitor is empty before the first hold.
+* sample clock and reset
+* CLKS is high for 25 ns a period, as in the converter. RST_N is low for the first 2 ns, as in
+* the converter benches, so the run starts from the samplers' hold state. The first sample, at
+* first_fall, is not read, as the converter benches read none of their first conversion.
 vclks clks_source 0 pulse({vdd} 0 {first_fall - 0.05n} 100p 100p {period - 25.1n} {period})
 xclks clks clks_source bench 0 sg13g2_buf_4
+vreset reset_source 0 pwl(0 0 2n 0 2.1n {vdd})
+xreset rst_n reset_source bench 0 sg13g2_buf_1
 
 * comparator in reset, trim at zero
 vlow low_source 0 0
@@ -46,7 +49,7 @@ vhigh high_source 0 {vdd}
 xhigh high high_source bench 0 sg13g2_buf_4
 xlow low low_source bench 0 sg13g2_buf_4
 
-xcore vdd 0 vref vinp vinn clks comp_clk dec
+xcore vdd 0 vref vinp vinn clks rst_n comp_clk dec
 + high high high high low low low low high high high high high
 + high high high high low low low low high high high high high
 + trim5 trim4 trim3 trim2 trim1 trim0 chows_core

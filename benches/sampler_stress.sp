@@ -22,7 +22,8 @@ vclks clks_source 0 pwl(0 0 5n 0 5.1n {vdd} 25n {vdd} 25.1n 0 100n 0 100.1n {vdd
 xbuffer_clks clks clks_source vdd_bench vss sg13g2_buf_4
 
 * sampler and its load
-xsampler vin top clks vdd_sampler vss sampler
+* RST_N high, as while the converter runs
+xsampler vin top clks vdd_sampler vdd_sampler vss sampler
 * 46 um square, 3.18 pF, stands in for the capacitor DAC
 xarray top vss cap_cmim w=46u l=46u
 * top-plate wiring and the comparator's input gates

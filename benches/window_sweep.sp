@@ -25,7 +25,7 @@ vinn input_n 0 pwl(0 {vcm} 90n {vcm} 90.1n {vcm-0.220500} 190n {vcm-0.220500} 19
 xinput_p input_p vinp 0 rppd w=2u l=0.5u
 xinput_n input_n vinn 0 rppd w=2u l=0.5u
 
-xcore vdd 0 vref vinp vinn clks comp_clk dec
+xcore vdd 0 vref vinp vinn clks rst_n comp_clk dec
 + p_a3 p_a2 p_a1 p_a0 p_b3 p_b2 p_b1 p_b0 p_l4 p_l3 p_l2 p_l1 p_l0
 + n_a3 n_a2 n_a1 n_a0 n_b3 n_b2 n_b1 n_b0 n_l4 n_l3 n_l2 n_l1 n_l0
 + trim5 trim4 trim3 trim2 trim1 trim0 chows_core

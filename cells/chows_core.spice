@@ -1,4 +1,4 @@
-.subckt chows_core VDD VSS VREF VINP VINN CLKS comp_clk dec
+.subckt chows_core VDD VSS VREF VINP VINN CLKS RST_N comp_clk dec
 + p_a3 p_a2 p_a1 p_a0 p_b3 p_b2 p_b1 p_b0 p_l4 p_l3 p_l2 p_l1 p_l0
 + n_a3 n_a2 n_a1 n_a0 n_b3 n_b2 n_b1 n_b0 n_l4 n_l3 n_l2 n_l1 n_l0
 + TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
@@ -8,8 +8,8 @@
 xcomparator top_p top_n comp_clk TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 dec VREF VDD VSS comparator
 
 * samplers
-xsampler_p VINP top_p CLKS VDD VSS sampler
-xsampler_n VINN top_n CLKS VDD VSS sampler
+xsampler_p VINP top_p CLKS RST_N VDD VSS sampler
+xsampler_n VINN top_n CLKS RST_N VDD VSS sampler
 
 * p array and its drivers
 xdac_p top_p p_plate_a256 p_plate_b256 p_plate_a128 p_plate_b128 p_plate_a64 p_plate_b64 p_plate_a32 p_plate_b32 p_plate_l16 p_plate_l8 p_plate_l4 p_plate_l2 p_plate_l1 VSS cdac

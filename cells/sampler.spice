@@ -1,10 +1,16 @@
-.subckt sampler vin top clks vdd vss
+.subckt sampler vin top clks reset_n vdd vss
 
 * clock buffer
 * 1 and 2 um: each stage turns over in about 0.1 ns into the next and into xoff
-* clock_bar turns the switch off one inverter after the falling clks edge, clock_late releases the boost bottom only after the gate has been pulled down
-xn_bar clock_bar clks vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* clock_bar turns the switch off one gate after the falling clks edge, clock_late releases the boost bottom only after the gate has been pulled down
+* The first stage is a NAND of clks and reset_n, so the switch holds while RST_N is low. Both
+* series devices are 2 um, the pull-down of the 1 um inverter that it replaces, and the falling
+* clks edge still turns the switch off through one 2 um PMOS.
+xn_bar clock_bar clks reset_stack vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xn_reset reset_stack reset_n vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xp_bar clock_bar clks vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 0.5 um: only holds clock_bar high in reset, and adds little load to the sampling edge
+xp_reset clock_bar reset_n vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * 1 and 4 um: xkick couples the boost bottom's rise at track start into clock, and a 1 um pull-up
 * let clock sit 3 mV above vdd for 0.3 ns across the gates that it drives
 xn_clock clock clock_bar vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -59,5 +65,12 @@ xoff stack clock_bar vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps
 * sampling switch
 * 10 um in 4 fingers: about 250 ohm at 1.05 V input at ss, and a shared drain of 1.9 um2 on the top plate
 xswitch top gate vin vss sg13_lv_nmos w=10u l=0.13u ng=4 as=2.65p ad=1.9p ps=17.12u pd=11.52u
+
+* top plate held at vdd in reset
+* In hold the top plate has no DC path, and in track at DC the unboosted switch is off for inputs
+* near vdd, so the converter had no settled operating point at time zero. While RST_N is low this
+* device holds the top plate at vdd and the switch holds, so every node has one DC state.
+* 0.15 by 2 um: 27 pA off at ff_1v32_85c, alike on both plates, which moves them 0.6 mV a conversion
+xclear top reset_n vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 .ends sampler

@@ -25,6 +25,7 @@ Block diagram
                                      TRIM[5:0], VREF ──┘     VREF feeds the drivers' last stage
 
 Each sampler is one bootstrapped NMOS switch with its 256 fF boost capacitor and clock buffer.
+While RST_N is low the sampler holds, and a 0.15 by 2 µm PMOS holds its top plate at VDD.
 Each array holds window capacitors of 256, 128, 64 and 32 units, each split into equal halves a
 and b, then LSB capacitors of 16, 8, 4, 2 and 1 units and a dummy unit. The bottom-plate drivers
 are inverter chains whose last stage runs between VREF and VSS. The comparator's trim pair is
@@ -57,7 +58,7 @@ Pins
      - bit clock, one comparator decision a cycle
    * - RST_N
      - input
-     - asynchronous reset of the controller, active low
+     - asynchronous reset, active low, of the controller and the samplers
    * - TRIM5 to TRIM0
      - input
      - comparator offset trim, static (see Offset trim)
@@ -508,41 +509,39 @@ At typical every input is resolved. At ss_1v08_0c a draw whose comparator regene
 leaves inputs within about 10 µV of its flip point unresolved, and about one decision in a
 thousand is then held, which the SNDR does not show.
 
-First conversion after power-up
--------------------------------
+Start and reset
+---------------
 
-Each sampler charges its boost capacitor to VDD only while its switch holds, that is while CLKS
-is low. In the first track phase after power-up the capacitor is still empty, so the switch gate
-is not boosted (it reaches about 0.8 V), the top plates do not follow the inputs, and the first
-conversion is wrong. The first run of the convert bench read code 0 for its first input (Design
-failures, section First conversion after power-up). The first conversion after power-up must
-therefore be discarded.
+RST_N holds the samplers as well as the controller. While it is low the first stage of each
+sampler's clock buffer, a NAND of CLKS and RST_N, keeps the switch off, the boost capacitor
+charges to VDD, and a 0.15 by 2 µm PMOS holds the top plate at VDD. Every node of the converter
+then has one DC state, and a simulation started with RST_N low found its operating point
+directly at every corner for each input tried from -0.9 to +0.9 V (Design failures, section
+Operating point at time zero). The controller sets DOUT to 0, DRDY low and the drivers to the track
+state, and stops the comparator clock. After RST_N rises, the samplers track while CLKS is high,
+and the controller starts a conversion at the first rising edge of CLKB with CLKS high. A reset
+during a conversion abandons it without a DRDY pulse.
 
-Every converter bench runs one conversion before those that it reads and discards it. The convert
-and dc16 benches convert zero input first and read the sixteen conversions that follow, the gates
-bench converts zero input first and reads the three that follow, and the dac_step bench takes
-the sampler's power over its second conversion. The conversions that these benches read, from
-the second after power-up on, meet the rows in Results.
+The controller has no reset synchroniser, so RST_N must be released on a falling edge of CLKB, as
+the reset test does, and never near a rising edge, where the bit counter could leave reset in
+part. The flow bounds only the spread of the release to 3.0 ns. The controller's Icarus bench
+shows that the conversion after a reset in any decision cycle gives its code, and no bench
+converts across a reset on transistors. The converter benches hold RST_N low for the first 2 ns.
 
-The power_up bench ramps VDD, VREF and the bench supply from 0 V in 20 ns with the inputs held at
-+0.84 V, converts three times, cuts the supplies, and ramps them again with the inputs at -0.84 V.
-It holds the codes from the second conversion after each ramp to the settled code, which a row of
-the project's own bounds to 2 LSB. Its start at zero supply converges only through ngspice's
-transient fallback. The whole converter started at time zero in track with a differential input
-of -0.9, +0.84 or +0.9 V finds no operating point at ss_1v08_0c, while tt_1v20_27c and ff_1v32_85c
-converge for every input. In that state the sampler has a second DC solution and the
-comparator's set-reset latch sits between its two states. No change of the circuit that removes
-it is in yet, so the converter benches start with the inputs at the common mode.
+The start bench starts the converter at time zero from its operating point, with RST_N low and
+the inputs at +0.9 V and then at -0.9 V, and holds every code from the first conversion on to the
+settled code. The power_up bench ramps VDD, VREF and the bench supply from 0 V in 20 ns with
+RST_N low and the inputs held at +0.84 V, converts three times, cuts the supplies, and ramps them
+again with the inputs at -0.84 V. It holds the codes from the second conversion after each ramp
+to the settled code. Rows of the project's own bound both to 2 LSB.
 
-RST_N resets only the controller. It sets DOUT to 0, DRDY low and the drivers to the track state,
-and stops the comparator clock. After RST_N rises, the controller starts a conversion at the
-first rising edge of CLKB with CLKS high. A reset during a conversion abandons it without a DRDY
-pulse. The controller has no reset synchroniser, so RST_N must be released
-on a falling edge of CLKB, as the reset test does, and never near a rising edge, where the bit
-counter could leave reset in part. The flow bounds only the spread of the release to 3.0 ns. The samplers take only CLKS, so a reset leaves their boost capacitors as they were. The
-controller's Icarus bench shows that the conversion after a reset in any decision cycle gives its
-code, and no bench converts across a reset on transistors. The converter benches hold RST_N low
-for the first 2 ns, inside the first track phase.
+A boost capacitor that has not been charged leaves the switch gate unboosted (about 0.8 V), and
+the top plates do not follow the inputs. Before the samplers took RST_N, the first conversion
+after power-up read code 0 for its first input (Design failures, section First conversion after
+power-up), because the capacitor charged only while CLKS was low. RST_N must be low while the
+supplies come up, as in the power_up bench, which holds it for 10 ns after the ramp. The first
+conversion after power-up must still be discarded, because no row holds it after a ramp. Every
+converter bench runs one conversion before those that it reads and discards it.
 
 Results
 -------
@@ -761,8 +760,6 @@ the following.
 * sampler_stress, a row of the project's own, reads 1.3235 V at ff_1v32_85c against 1.32 V after
   three recorded attempts, and 1.3386 V at ss_1v32_0c and 1.3222 V at ff_1v32_0c among the
   crossings (Design failures, section Sampler stress after three more attempts).
-* The whole converter finds no operating point at time zero at ss_1v08_0c with a differential
-  input near full scale (section First conversion after power-up).
 * residual_offset reads 2.707 mV at ff_1v32_85c on one die of 20 against 1.5 mV, and at most
   1.376 mV on the other 59 draws of the three corners. That die's offset before trim, 8.18 mV,
   falls in the 7 to 8 carry, whose codes flip at -1.63 and +1.84 mV in production, and the code

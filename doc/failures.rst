@@ -388,3 +388,27 @@ were other dies, and one of them (ff_1v32_85c, sample 6, extracted) had an offse
 limit. The gap is the carry that worst_residual already bounds at 2.7 to 3.9 mV, so the earlier 20
 draws had met the row only by where they fell. No fix is in yet. The mend is the trim of like unit
 tiles with short tail nodes, and residual_offset stays in signoff/pending until then.
+
+Operating point at time zero with the inputs at full scale
+----------------------------------------------------------
+
+The whole converter started at time zero in track, with the supplies up, found no operating point
+at ss_1v08_0c for inputs at either end of the range, while typical and fast converged. By-hand
+decks made from the power_up deck of the whole run at 44e174d (extracted comparator) found it
+for -0.9, -0.84, +0.84 and +0.9 V, with the controller in Icarus and with the control lines held
+by sources alike. At DC the boost capacitor holds no defined charge, so the switch gate sits near
+VDD, and for an input within a threshold of VDD the switch is off and the top plate has no DC
+path. The sampler's boost nodes and the comparator's latch were then left to leakage below
+ngspice's gmin, and gmin stepping, source stepping and the transient fallback all failed. A 1 GΩ
+resistor on the top plates or on the latch nodes let the same decks converge, which points at
+nodes without a DC path rather than at one device.
+
+A 0.15 µm PMOS beside the switch, its gate on the inverted clock, gave the top plate a path over
+the whole range and brought 20 of 21 starts to a direct operating point, but +0.9 V at ss_1v08_0c
+still failed. Started in hold instead, the converter failed at every input, because the top plate
+then floats. The sampler now holds while RST_N is low, through a NAND of CLKS and RST_N at the
+head of its clock buffer, and a 0.15 by 2 µm PMOS holds its top plate at VDD in reset. Every node
+of the sampler is then driven, and the same decks found the operating point at once at the three
+corners for -0.9, -0.84, 0, +0.84 and +0.9 V. The start bench holds it at every corner, and the
+planted fault sampler_top_plate_floating, which leaves the PMOS out, failed that bench at all
+three in a by-hand `signoff sim` run.
