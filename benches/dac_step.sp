@@ -17,9 +17,12 @@ xrreference vref_source vref vss rppd w=4u l=0.5u
 vinput vin_source 0 pwl(0 0.15 30n 0.15 30.1n 1.05)
 xrinput vin_source vin vss rppd w=2u l=0.5u
 
-* sample clock
+* sample clock and reset
+* RST_N is low for the first 2 ns, as in the converter benches.
 vclks clks_source 0 pwl(0 {vdd} 25n {vdd} 25.1n 0 100n 0 100.1n {vdd} 125n {vdd} 125.1n 0)
 xbuffer_clks clks clks_source vdd_bench vss sg13g2_buf_4
+vreset reset_source 0 pwl(0 0 2n 0 2.1n {vdd})
+xbuffer_reset reset_n reset_source vdd_bench vss sg13g2_buf_1
 
 * driver inputs
 * b256 steps up at 35 ns and a256 down at 43 ns, and every other driver cycles once, so that the drivers' power covers about the switching of one conversion of both sides
@@ -66,8 +69,7 @@ xdriver_l2 in_l2 l2 vdd_drivers vref vss driver units=2
 xdriver_l1 in_l1 l1 vdd_drivers vref vss driver units=1
 
 * sampler and array
-* RST_N high, as while the converter runs
-xsampler vin top clks vdd_sampler vdd_sampler vss sampler
+xsampler vin top clks reset_n vref vdd_sampler vss sampler
 xcdac top a256 b256 a128 b128 a64 b64 a32 b32 l16 l8 l4 l2 l1 vss cdac
 * estimate of the comparator's input gates until its cell is drawn
 xcomparator_load top vss cparasitic c=20f

@@ -6,6 +6,7 @@ sampler stress: gate oxide voltages of one sampler under full-scale steps at tra
 vsampler vdd_sampler 0 {vdd}
 vbench vdd_bench 0 {vdd}
 vground vss 0 0
+vreference vref 0 {vref}
 
 * input through 100 ohm
 * The input moves in the hold phases, so each track phase starts with the top plate a full scale away:
@@ -13,26 +14,26 @@ vground vss 0 0
 vinput vin_source 0 pwl(0 0.15 30n 0.15 30.1n 1.05 130n 1.05 130.1n 0.15)
 xrinput vin_source vin vss rppd w=2u l=0.5u
 
-* sample clock
-* The run starts in hold, where every node of the sampler but the top plate is driven, because
-* in track the boost capacitor's charge is free and the operating point had two states. The
-* first track phase, from 5 ns, charges the boost capacitor from empty and is only a start-up.
+* sample clock and reset
+* The run starts in reset, as the macro does, where the sampler holds and every node of it is
+* driven. RST_N rises at 2 ns, and the first track phase, from 5 ns, is only a start-up.
 vclks clks_source 0 pwl(0 0 5n 0 5.1n {vdd} 25n {vdd} 25.1n 0 100n 0 100.1n {vdd} 125n {vdd} 125.1n 0
 + 200n 0 200.1n {vdd} 225n {vdd} 225.1n 0)
 xbuffer_clks clks clks_source vdd_bench vss sg13g2_buf_4
+vreset reset_source 0 pwl(0 0 2n 0 2.1n {vdd})
+xbuffer_reset reset_n reset_source vdd_bench vss sg13g2_buf_1
 
 * sampler and its load
-* RST_N high, as while the converter runs
-xsampler vin top clks vdd_sampler vdd_sampler vss sampler
+xsampler vin top clks reset_n vref vdd_sampler vss sampler
 * 46 um square, 3.18 pF, stands in for the capacitor DAC
 xarray top vss cap_cmim w=46u l=46u
 * top-plate wiring and the comparator's input gates
 xwire_top top vss cparasitic c=50f
 
 .control
-save v(vin) v(top) v(clks) v(vdd_sampler)
+save v(vin) v(top) v(clks) v(vdd_sampler) v(vref)
 + v(xsampler.clock_bar) v(xsampler.clock) v(xsampler.clock_wait_bar) v(xsampler.clock_wait) v(xsampler.clock_late) v(xsampler.gate) v(xsampler.lift_gate)
-+ v(xsampler.boost_top) v(xsampler.boost_bottom) v(xsampler.stack)
++ v(xsampler.boost_top) v(xsampler.boost_bottom) v(xsampler.stack) v(reset_n) v(xsampler.reset_stack)
 tran 10p 250n 0 10p
 linearize
 
@@ -52,11 +53,17 @@ let boost_bottom = v(xsampler.boost_bottom)
 let stack = v(xsampler.stack)
 let input = v(vin)
 let plate = v(top)
+let reset = v(reset_n)
+let reset_stack = v(xsampler.reset_stack)
 
 let xn_bar_d = clks_n - clock_bar
-let xn_bar_s = clks_n
+let xn_bar_s = clks_n - reset_stack
+let xn_reset_d = reset - reset_stack
+let xn_reset_s = reset
 let xp_bar_d = clks_n - clock_bar
 let xp_bar_s = clks_n - vdd_s
+let xp_reset_d = reset - clock_bar
+let xp_reset_s = reset - vdd_s
 let xn_clock_d = clock_bar - clock
 let xn_clock_s = clock_bar
 let xp_clock_d = clock_bar - clock
@@ -93,6 +100,8 @@ let xoff_d = clock_bar - stack
 let xoff_s = clock_bar
 let xswitch_d = gate - plate
 let xswitch_s = gate - input
+let xclear_d = reset - plate
+let xclear_s = reset - v(vref)
 
 * worst over the run after the start-up track phase
 * A level counts only where it lasts 0.2 ns. Every inverter's output overshoots its rail by 30 to
@@ -105,7 +114,7 @@ let worst = 0
 let peak = 0
 set worst_name = none
 set peak_name = none
-foreach name xn_bar_d xn_bar_s xp_bar_d xp_bar_s xn_clock_d xn_clock_s xp_clock_d xp_clock_s xn_wait_bar_d xn_wait_bar_s xp_wait_bar_d xp_wait_bar_s xn_wait_d xn_wait_s xp_wait_d xp_wait_s xn_late_d xn_late_s xp_late_d xp_late_s xcharge_d xcharge_s xbottom_d xbottom_s xlift_d xlift_s xfollow_d xfollow_s xkick_d xkick_s xhold_d xhold_s xrelease_d xrelease_s xprotect_d xprotect_s xoff_d xoff_s xswitch_d xswitch_s
+foreach name xn_bar_d xn_bar_s xn_reset_d xn_reset_s xp_bar_d xp_bar_s xp_reset_d xp_reset_s xn_clock_d xn_clock_s xp_clock_d xp_clock_s xn_wait_bar_d xn_wait_bar_s xp_wait_bar_d xp_wait_bar_s xn_wait_d xn_wait_s xp_wait_d xp_wait_s xn_late_d xn_late_s xp_late_d xp_late_s xcharge_d xcharge_s xbottom_d xbottom_s xlift_d xlift_s xfollow_d xfollow_s xkick_d xkick_s xhold_d xhold_s xrelease_d xrelease_s xprotect_d xprotect_s xoff_d xoff_s xswitch_d xswitch_s xclear_d xclear_s
   let level = abs($name)*window
   let held = level[0,samples-span-1]
   let shift = 1

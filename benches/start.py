@@ -1,5 +1,7 @@
 """The converter started at time zero at either end of the input range, and its codes."""
 
+import re
+import subprocess
 import sys
 
 from benches import decks, power_up
@@ -7,7 +9,10 @@ from chows import measure
 
 INPUT_VOLTS = 0.9
 STARTS = (("positive", 1), ("negative", -1))
+CODE_ERROR_LSB = 2
 FALLBACK = "Transient op started"
+FOUND_BY_FALLBACK = "Transient op finished successfully"
+FAILED = re.compile(r"^\s*Error|simulation\(s\) aborted|Transient solution failed", re.MULTILINE)
 
 
 def start_deck(env, name, side):
@@ -21,13 +26,19 @@ def start_deck(env, name, side):
     return decks.write(env["folder"] / f"start_{name}.sp", f"Chows started at time zero, {name} end", env, lines)
 
 
-def settled_start(log):
-    """A run's log must show a finished transient from an operating point found without ngspice's
-    transient fallback."""
-    if "No. of Data Rows" not in log:
-        raise ValueError("the log holds no finished transient")
+def operating_point(log, status):
+    """How a run found its operating point: None when directly, else why the start failed.
+
+    A run that never reached ngspice's transient fallback and still failed, or that holds no
+    finished transient, is no measurement, and raises.
+    """
     if FALLBACK in log:
-        raise ValueError("the operating point came only from ngspice's transient fallback")
+        if FOUND_BY_FALLBACK in log:
+            return "its operating point came only from ngspice's transient fallback"
+        return "it found no operating point"
+    if status != 0 or FAILED.search(log) or "No. of Data Rows" not in log:
+        raise ValueError("ngspice failed for another reason than the operating point")
+    return None
 
 
 def start_error(volts, codes):
@@ -47,29 +58,47 @@ def start_error(volts, codes):
     return max(abs(code - settled) for code in codes)
 
 
-def report(reads, out=sys.stdout):
-    """reads maps each start's name to its timed codes."""
-    worst = 0
+def report(results, out=sys.stdout):
+    """results maps each start's name to why it failed to start, or to its timed codes.
+
+    A start fails when it finds no operating point directly, when its codes do not settle near
+    the ideal code, or when a code lies more than CODE_ERROR_LSB from the settled one.
+    """
+    failed = 0
     for name, side in STARTS:
         volts = side * INPUT_VOLTS
-        codes = [code for _, code in reads[name]]
-        error = start_error(volts, codes)
+        result = results[name]
+        if isinstance(result, str):
+            print(f"  {name} start, {volts:+.3f} V: failed, {result}", file=out)
+            failed += 1
+            continue
+        codes = [code for _, code in result]
+        try:
+            error = start_error(volts, codes)
+        except ValueError as why:
+            print(f"  {name} start, {volts:+.3f} V: failed, {why}", file=out)
+            failed += 1
+            continue
         print(f"  {name} start, {volts:+.3f} V: codes {' '.join(str(code) for code in codes)}, ideal {measure.ideal_code(volts)}", file=out)
         print(f"{name}_error_lsb = {error}", file=out)
-        worst = max(worst, error)
-    print(f"start_lsb = {worst}", file=out)
-    return worst
+        if error > CODE_ERROR_LSB:
+            failed += 1
+    print(f"failed_starts = {failed}", file=out)
+    return failed
 
 
 def main():
     env = decks.environment()
     folder = env["folder"]
-    reads = {}
+    results = {}
     for name, side in STARTS:
-        log = decks.run(start_deck(env, name, side), folder)
-        settled_start(log)
-        reads[name] = measure.read_timed_codes(folder / f"{name}.txt", env["vdd"] / 2)
-    report(reads)
+        deck = start_deck(env, name, side)
+        log = folder / f"start_{name}.log"
+        with open(log, "w") as record:
+            status = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=record, stderr=subprocess.STDOUT)
+        why = operating_point(log.read_text(), status.returncode)
+        results[name] = why or measure.read_timed_codes(folder / f"{name}.txt", env["vdd"] / 2)
+    report(results)
 
 
 if __name__ == "__main__":

@@ -8,8 +8,8 @@
 xcomparator top_p top_n comp_clk TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 dec VREF VDD VSS comparator
 
 * samplers
-xsampler_p VINP top_p CLKS RST_N VDD VSS sampler
-xsampler_n VINN top_n CLKS RST_N VDD VSS sampler
+xsampler_p VINP top_p CLKS RST_N VREF VDD VSS sampler
+xsampler_n VINN top_n CLKS RST_N VREF VDD VSS sampler
 
 * p array and its drivers
 xdac_p top_p p_plate_a256 p_plate_b256 p_plate_a128 p_plate_b128 p_plate_a64 p_plate_b64 p_plate_a32 p_plate_b32 p_plate_l16 p_plate_l8 p_plate_l4 p_plate_l2 p_plate_l1 VSS cdac

@@ -1,4 +1,4 @@
-.subckt sampler vin top clks reset_n vdd vss
+.subckt sampler vin top clks reset_n vref vdd vss
 
 * clock buffer
 * 1 and 2 um: each stage turns over in about 0.1 ns into the next and into xoff
@@ -66,11 +66,13 @@ xoff stack clock_bar vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps
 * 10 um in 4 fingers: about 250 ohm at 1.05 V input at ss, and a shared drain of 1.9 um2 on the top plate
 xswitch top gate vin vss sg13_lv_nmos w=10u l=0.13u ng=4 as=2.65p ad=1.9p ps=17.12u pd=11.52u
 
-* top plate held at vdd in reset
+* top plate held at vref in reset
 * In hold the top plate has no DC path, and in track at DC the unboosted switch is off for inputs
 * near vdd, so the converter had no settled operating point at time zero. While RST_N is low this
-* device holds the top plate at vdd and the switch holds, so every node has one DC state.
-* 0.15 by 2 um: 27 pA off at ff_1v32_85c, alike on both plates, which moves them 0.6 mV a conversion
-xclear top reset_n vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* device holds the top plate at vref and the switch holds, so every node has one DC state. Held at
+* vdd instead, the top plates left the comparator's tail at 1.18 V, and its first decision after
+* reset was not made within the high phase at ss, 1.32 V and 0 C.
+* 0.15 by 2 um: off with its gate 0.3 V or more above its source, so it leaks far less than 27 pA
+xclear top reset_n vref vdd sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 .ends sampler

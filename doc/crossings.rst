@@ -88,16 +88,21 @@ Benches and rows
      - whole circuit with the RTL controller
      - sixteen DC inputs, untrimmed, worst distance from the best-fit line (inl_lsb)
      - 2 LSB
+   * - start
+     - whole circuit with the RTL controller
+     - starts at time zero at +0.9 and -0.9 V without a direct operating point or with a code more
+       than 2 LSB from the settled one (failed_starts)
+     - none
 
 Results
 -------
 
 The sampler_stress and dac_step figures below come from the first run of ``make crossings``
-(``signoff sim -j 3``) on schematics, with the sampler, DAC and drivers as they now stand. The
-sampler_stress bench was run again at each crossing after it was given a start in hold, which
-gives it a true operating point, and read the same figures within 0.2 mV (ss_1v32_0c 1.3386 V,
-ss_1v08_85c 1.1730 V, ff_1v08_85c 1.1176 V, ff_1v32_0c 1.3222 V, ff_wcs_1v20_27c 1.2347 V,
-ss_bcs_1v20_27c 1.2165 V). The decision and convert figures come from runs on the comparator as
+(``signoff sim -j 3``) on schematics. The sampler_stress bench was run again at each crossing
+(``signoff sim -j 3 crossings/crossings.toml sampler_stress``) once the sampler took RST_N and
+the bench started in reset, which gives it a true operating point, and read the same figures
+within 0.3 mV (ss_1v32_0c 1.3386 V, ss_1v08_85c 1.1730 V, ff_1v08_85c 1.1177 V, ff_1v32_0c
+1.3222 V, ff_wcs_1v20_27c 1.2347 V, ss_bcs_1v20_27c 1.2168 V). The decision and convert figures come from runs on the comparator as
 it is now drawn and extracted.
 
 .. list-table:: sampler_stress
@@ -291,6 +296,13 @@ crossings, untrimmed and without mismatch. Every conversion reads codes 25 to 99
 inputs from -0.84 to +0.84 V. The power is that of the macro's VDD with the RTL controller, so it
 leaves out the controller's kit cells.
 
+The start bench was run at the six crossings by hand (``signoff sim -j 4 crossings/crossings.toml
+start``, extracted comparator) once the samplers held their top plates at VREF in reset. Every
+start found its operating point directly and read 1023 at +0.9 V and 0 at -0.9 V from the first
+conversion on, so no start failed at any crossing. With the top plates held at VDD the same bench
+had failed the start at -0.9 V at ss_1v32_0c, whose first decision was not made (Design failures,
+section First decision after reset with the top plates at VDD).
+
 Misses and what was not run
 ---------------------------
 
@@ -303,6 +315,7 @@ from a drain at vdd. The bootstrapped switch itself now stays below the limit at
 Before the mend the same bench read 1.3701 V at ff_1v32_85c and 1.4165 V at ss_1v32_0c, both on the
 switch from gate to top plate.
 
-The dac_step figures stand for the comparator as it was during the first run and were not run
-again on the drawn block. No crossing was run with mismatch. The attempts on the sampler's excess
-are recorded in Design failures, section Sampler stress after three more attempts.
+The dac_step figures stand for the comparator and the sampler as they were during the first run,
+and were not run again on the drawn block or with the sampler's reset. No crossing was run with
+mismatch. The attempts on the sampler's excess are recorded in Design failures, section Sampler
+stress after three more attempts.

@@ -25,7 +25,7 @@ Block diagram
                                      TRIM[5:0], VREF ──┘     VREF feeds the drivers' last stage
 
 Each sampler is one bootstrapped NMOS switch with its 256 fF boost capacitor and clock buffer.
-While RST_N is low the sampler holds, and a 0.15 by 2 µm PMOS holds its top plate at VDD.
+While RST_N is low the sampler holds, and a 0.15 by 2 µm PMOS holds its top plate at VREF.
 Each array holds window capacitors of 256, 128, 64 and 32 units, each split into equal halves a
 and b, then LSB capacitors of 16, 8, 4, 2 and 1 units and a dummy unit. The bottom-plate drivers
 are inverter chains whose last stage runs between VREF and VSS. The comparator's trim pair is
@@ -514,7 +514,7 @@ Start and reset
 
 RST_N holds the samplers as well as the controller. While it is low the first stage of each
 sampler's clock buffer, a NAND of CLKS and RST_N, keeps the switch off, the boost capacitor
-charges to VDD, and a 0.15 by 2 µm PMOS holds the top plate at VDD. Every node of the converter
+charges to VDD, and a 0.15 by 2 µm PMOS holds the top plate at VREF. Every node of the converter
 then has one DC state, and a simulation started with RST_N low found its operating point
 directly at every corner for each input tried from -0.9 to +0.9 V (Design failures, section
 Operating point at time zero). The controller sets DOUT to 0, DRDY low and the drivers to the track
@@ -528,12 +528,14 @@ part. The flow bounds only the spread of the release to 3.0 ns. The controller's
 shows that the conversion after a reset in any decision cycle gives its code, and no bench
 converts across a reset on transistors. The converter benches hold RST_N low for the first 2 ns.
 
-The start bench starts the converter at time zero from its operating point, with RST_N low and
-the inputs at +0.9 V and then at -0.9 V, and holds every code from the first conversion on to the
-settled code. The power_up bench ramps VDD, VREF and the bench supply from 0 V in 20 ns with
-RST_N low and the inputs held at +0.84 V, converts three times, cuts the supplies, and ramps them
-again with the inputs at -0.84 V. It holds the codes from the second conversion after each ramp
-to the settled code. Rows of the project's own bound both to 2 LSB.
+The start bench starts the converter at time zero with RST_N low and the inputs at +0.9 V and
+then at -0.9 V, and converts three times. A start fails when ngspice finds its operating point
+only through its transient fallback or not at all, or when any code, the first included, lies more
+than 2 LSB from the settled code, and a row of the project's own allows no failed start. The
+power_up bench ramps VDD, VREF and the bench supply from 0 V in 20 ns with RST_N low and the
+inputs held at +0.84 V, converts three times, cuts the supplies, and ramps them again with the
+inputs at -0.84 V. A row of the project's own holds the codes from the second conversion after
+each ramp within 2 LSB of the settled code.
 
 A boost capacitor that has not been charged leaves the switch gate unboosted (about 0.8 V), and
 the top plates do not follow the inputs. Before the samplers took RST_N, the first conversion

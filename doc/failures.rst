@@ -394,21 +394,46 @@ Operating point at time zero with the inputs at full scale
 
 The whole converter started at time zero in track, with the supplies up, found no operating point
 at ss_1v08_0c for inputs at either end of the range, while typical and fast converged. By-hand
-decks made from the power_up deck of the whole run at 44e174d (extracted comparator) found it
-for -0.9, -0.84, +0.84 and +0.9 V, with the controller in Icarus and with the control lines held
-by sources alike. At DC the boost capacitor holds no defined charge, so the switch gate sits near
-VDD, and for an input within a threshold of VDD the switch is off and the top plate has no DC
-path. The sampler's boost nodes and the comparator's latch were then left to leakage below
-ngspice's gmin, and gmin stepping, source stepping and the transient fallback all failed. A 1 GΩ
-resistor on the top plates or on the latch nodes let the same decks converge, which points at
-nodes without a DC path rather than at one device.
+decks made from the power_up deck of the whole run at 44e174d (extracted comparator) found none for
+-0.9, -0.84, +0.84 and +0.9 V with the controller in Icarus, and with the control lines held by
+sources they found one at +0.9 V only through ngspice's transient fallback. At DC the boost
+capacitor holds no defined charge, so the switch gate sits near VDD, and for an input within a
+threshold of VDD the switch is off and the top plate has no DC path. The sampler's boost nodes and
+the comparator's latch were then left to leakage below ngspice's gmin, and gmin stepping and source
+stepping failed. A 1 GΩ resistor on the top plates or on the latch nodes let the same decks
+converge, which points at nodes without a DC path rather than at one device.
 
 A 0.15 µm PMOS beside the switch, its gate on the inverted clock, gave the top plate a path over
 the whole range and brought 20 of 21 starts to a direct operating point, but +0.9 V at ss_1v08_0c
 still failed. Started in hold instead, the converter failed at every input, because the top plate
-then floats. The sampler now holds while RST_N is low, through a NAND of CLKS and RST_N at the
-head of its clock buffer, and a 0.15 by 2 µm PMOS holds its top plate at VDD in reset. Every node
-of the sampler is then driven, and the same decks found the operating point at once at the three
-corners for -0.9, -0.84, 0, +0.84 and +0.9 V. The start bench holds it at every corner, and the
-planted fault sampler_top_plate_floating, which leaves the PMOS out, failed that bench at all
-three in a by-hand `signoff sim` run.
+then floats. The sampler now holds while RST_N is low, through a NAND of CLKS and RST_N at the head
+of its clock buffer, and a 0.15 by 2 µm PMOS holds its top plate at a fixed level in reset (VREF,
+section First decision after reset with the top plates at VDD). Every node of the sampler is then
+driven, and the same decks, with the top plates held at VREF, found the operating point at once at
+the three corners for -0.9, -0.84, -0.5, 0, +0.5, +0.84 and +0.9 V. The start bench holds it at
+every corner, and the planted fault sampler_top_plate_floating, which leaves the PMOS out, failed
+that bench at all three in a by-hand `signoff sim` run.
+
+Sampler stress bench started with RST_N high
+--------------------------------------------
+
+Once the samplers took RST_N, the sampler_stress bench tied it high and started in hold, where
+the top plate has no DC path. The whole run at 3dc436a noted that the bench's operating point at
+ss_1v08_0c came only from ngspice's transient fallback, which it had found directly before. The
+bench now starts in reset, as the macro does, releases RST_N at 2 ns, and holds the gate voltages
+of the three new devices as well. It finds its operating point directly at the three corners and
+the six crossings (by-hand `signoff sim` runs), and its figures did not move.
+
+First decision after reset with the top plates at VDD
+-----------------------------------------------------
+
+The first reset state held the top plates at VDD. The start bench met its row at the three
+corners in the whole run at 3dc436a, but at the crossing ss_1v32_0c (by-hand `signoff sim` of
+crossings/crossings.toml) the start at -0.9 V read 512, 0 and 0. With both comparator inputs at
+1.32 V in reset, the input pair had charged the tail to 1.18 V, and nothing discharges it before
+the first decision. The foot then pulled the tail down through the tail device while its bias
+dipped from 0.41 to 0.30 V, din fell only to 0.78 V within the 3.1 ns high phase, neither latch
+output rose, and the set-reset latch kept the polarity of its operating point. The second
+decision started from a tail at 0.79 V and resolved in under 1 ns. The PMOS now holds the top
+plates at VREF, 0.9 V, which leaves the tail near its level in conversion, and with its gate at
+VDD in conversion the device is off 0.3 V or more beyond its threshold.

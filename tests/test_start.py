@@ -10,6 +10,14 @@ TOP = measure.ideal_code(0.9)
 BOTTOM = measure.ideal_code(-0.9)
 TIMES_NS = (95, 195, 295)
 
+DIRECT = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\nNo. of Data Rows : 18426\n"
+FOUND_BY_FALLBACK = ("Warning: source stepping failed\nNote: Transient op started\n"
+                     "Note: Transient op finished successfully\nNo. of Data Rows : 18426\n")
+NOT_FOUND = ("Warning: source stepping failed\nNote: Transient op started\n"
+             "Error: Transient op failed, timestep too small\n"
+             "doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with node \"clkb\"\n"
+             "tran simulation(s) aborted\nNo. of Data Rows : 0\n")
+
 
 def reads(positive, negative):
     return {"positive": [(time * 1e-9, code) for time, code in zip(TIMES_NS, positive)],
@@ -25,9 +33,10 @@ def test_records_of_both_starts_are_read(tmp_path):
     write_record(tmp_path / "negative.txt", TIMES_NS, [BOTTOM, BOTTOM + 2, BOTTOM])
     out = io.StringIO()
     read = {name: measure.read_timed_codes(tmp_path / f"{name}.txt", 0.54) for name, _ in start.STARTS}
-    assert start.report(read, out) == 4
+    assert start.report(read, out) == 1
     assert "positive_error_lsb = 4" in out.getvalue()
     assert "negative_error_lsb = 2" in out.getvalue()
+    assert "failed_starts = 1" in out.getvalue()
 
 
 def test_first_conversion_counts():
@@ -35,27 +44,53 @@ def test_first_conversion_counts():
     assert start.start_error(-0.9, [BOTTOM + 7, BOTTOM, BOTTOM]) == 7
 
 
-def test_worst_of_either_start_in_either_order():
-    for positive, negative, worst in (([TOP, TOP - 3, TOP], [BOTTOM] * 3, 3),
-                                      ([TOP] * 3, [BOTTOM, BOTTOM + 5, BOTTOM], 5),
-                                      ([TOP, TOP - 5, TOP], [BOTTOM, BOTTOM + 3, BOTTOM], 5)):
+def test_code_errors_fail_a_start_on_either_side_in_either_order():
+    for positive, negative, failed in (([TOP, TOP - 3, TOP], [BOTTOM] * 3, 1),
+                                       ([TOP] * 3, [BOTTOM, BOTTOM + 3, BOTTOM], 1),
+                                       ([TOP, TOP - 2, TOP], [BOTTOM, BOTTOM + 2, BOTTOM], 0),
+                                       ([TOP, TOP - 5, TOP], [BOTTOM, BOTTOM + 3, BOTTOM], 2)):
         out = io.StringIO()
-        assert start.report(reads(positive, negative), out) == worst
-        assert f"start_lsb = {worst}" in out.getvalue()
+        assert start.report(reads(positive, negative), out) == failed
+        assert f"failed_starts = {failed}" in out.getvalue()
 
 
-def test_too_few_or_wrong_side_fails():
+def test_unsettled_or_wrong_side_fails_a_start():
     with pytest.raises(ValueError):
         start.start_error(0.9, [TOP, TOP])
     with pytest.raises(ValueError):
         start.start_error(0.9, [BOTTOM] * 3)
     with pytest.raises(ValueError):
         start.start_error(-0.9, [TOP] * 3)
+    assert start.report(reads([TOP] * 3, [BOTTOM] * 2), io.StringIO()) == 1
+    assert start.report(reads([BOTTOM] * 3, [TOP] * 3), io.StringIO()) == 2
+
+
+def test_operating_point_of_each_log():
+    assert start.operating_point(DIRECT, 0) is None
+    assert "fallback" in start.operating_point(FOUND_BY_FALLBACK, 0)
+    assert "no operating point" in start.operating_point(NOT_FOUND, 1)
+    assert "no operating point" in start.operating_point(NOT_FOUND, 0)
+
+
+def test_failed_start_is_counted_and_named():
+    out = io.StringIO()
+    results = reads([TOP] * 3, [BOTTOM] * 3)
+    results["negative"] = start.operating_point(NOT_FOUND, 1)
+    assert start.report(results, out) == 1
+    assert "negative start, -0.900 V: failed, it found no operating point" in out.getvalue()
+    assert "positive_error_lsb = 0" in out.getvalue()
+
+
+def test_other_ngspice_failures_raise():
     with pytest.raises(ValueError):
-        start.report(reads([TOP] * 3, [BOTTOM] * 2), io.StringIO())
+        start.operating_point("Error: unknown subckt: chows_core\nNo. of Data Rows : 0\n", 1)
+    with pytest.raises(ValueError):
+        start.operating_point(DIRECT, 1)
+    with pytest.raises(ValueError):
+        start.operating_point("", 0)
 
 
-def test_missing_start_fails():
+def test_missing_start_raises():
     with pytest.raises(KeyError):
         start.report({"positive": reads([TOP] * 3, [BOTTOM] * 3)["positive"]}, io.StringIO())
 
@@ -81,13 +116,3 @@ def test_deck_without_its_lines_fails(tmp_path, monkeypatch):
     netlist.write_text("")
     with pytest.raises(ValueError):
         start.start_deck({"folder": tmp_path, "header": netlist, "netlist": netlist}, "positive", 1)
-
-
-def test_log_must_show_a_settled_start():
-    start.settled_start("Initial Transient Solution\nNo. of Data Rows : 18426\n")
-    with pytest.raises(ValueError):
-        start.settled_start("Note: Transient op started\nNote: Transient op finished successfully\nNo. of Data Rows : 18426\n")
-    with pytest.raises(ValueError):
-        start.settled_start("doAnalyses: TRAN:  Timestep too small\n")
-    with pytest.raises(ValueError):
-        start.settled_start("")

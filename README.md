@@ -31,30 +31,31 @@ difference times a ratio of like devices. The tail bias is fed from VREF, so the
 not follow the supply.
 
 The production procedure runs at 1.2 V and 27 C. It takes the sign from a majority of sixteen
-decisions at zero trim and searches the five magnitude bits from the top with a majority of
-sixteen a bit, a tie counting as a flip. A majority is settled, and no more decisions are asked,
-once nine decisions answer as at zero trim or eight flip. The search stops at the largest code
-that does not flip the comparator, so the procedure then measures the flip points of that code
-and of the next one up by bisection, and keeps the nearer. The code is then held at every supply and temperature. The trim bench clocks
-the comparator through sg13g2_lgcp_1 in ten cycles of sixteen, as the converter does, changes codes
-without a reset and lets the level taps settle 60 ns after each new code and 200 ns after a reset.
-It measures the offset before trim and the residual at common modes of 0.600 and 0.573 V with the
-held code. trim_range prints the flip point of every code and worst_residual_mv, half the largest
-gap between adjacent codes plus the drift of the held code at the corner, which bounds the residual
-of every offset in range.
+decisions at zero trim and searches the five magnitude bits from the top with a majority of sixteen
+a bit, a tie counting as a flip. A majority is settled, and no more decisions are asked, once nine
+decisions answer as at zero trim or eight flip. The search stops at the largest code that does not
+flip the comparator, so the procedure then measures the flip points of that code and of the next
+one up by bisection, and keeps the nearer. The code is then held at every supply and temperature.
+The trim bench clocks the comparator through sg13g2_lgcp_1 in ten cycles of sixteen, as the
+converter does, changes codes without a reset and lets the level taps settle 60 ns after each new
+code and 200 ns after a reset. It measures the offset before trim and the residual at common modes
+of 0.600 and 0.573 V with the held code. trim_range prints the flip point of every code and
+worst_residual_mv, half the largest gap between adjacent codes plus the drift of the held code at
+the corner, which bounds the residual of every offset in range.
 
 ## Comparator
 
-The comparator is a double-tail dynamic comparator. Its first stage is the input pair, 10.8 x 0.3 um
-a side in 16 fingers, on a tail current source of 378 uA at typical in series with a clocked foot.
-Its second stage takes dip and din on PMOS drive devices, with a cross-coupled latch above them,
-and a set-reset latch holds the decision through the low phase and drives dec through an inverter.
-An inverter pair inside the block buffers the clock pin, so that the edge on both feet and the
-precharge devices does not depend on the controller's clock gate. The clock pin loads comp_clk with
-8.3 fF at typical (schematic, a copy of the decision deck with a 0 V probe on the pin, run while
-the comparator was sized). The tail bias comes from a diode fed through rppd from VREF and is decoupled by
-0.5 pF of cap_cmim to vss. The first stage spends C*VDD^2 a decision whatever its current, so the
-tail carries three times the first cut's current to hold the decision time at slow and cold.
+The comparator is a double-tail dynamic comparator. Its first stage is the input pair, 10.8 x 0.3
+um a side in 16 fingers, on a tail current source of 378 uA at typical in series with a clocked
+foot. Its second stage takes dip and din on PMOS drive devices, with a cross-coupled latch above
+them, and a set-reset latch holds the decision through the low phase and drives dec through an
+inverter. An inverter pair inside the block buffers the clock pin, so that the edge on both feet
+and the precharge devices does not depend on the controller's clock gate. The clock pin loads
+comp_clk with 8.3 fF at typical (schematic, a copy of the decision deck with a 0 V probe on the
+pin, run while the comparator was sized). The tail bias comes from a diode fed through rppd from
+VREF and is decoupled by 0.5 pF of cap_cmim to vss. The first stage spends C*VDD^2 a decision
+whatever its current, so the tail carries three times the first cut's current to hold the decision
+time at slow and cold.
 
 ## Layout
 
