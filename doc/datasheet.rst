@@ -548,14 +548,17 @@ converter bench runs one conversion before those that it reads and discards it.
 Results
 -------
 
-The figures come from one whole run of ``.ci/run``, both configurations, in a clean clone with an
-empty HOME at the commit that trims and converts one die (commit aa28c48, whose run the README's
-section CPU describes). Figures of the comparator
-and its trim come from its extracted layout, the converter figures from the schematic with the
-extracted comparator in it, and the model's from the model with block figures that the model bench
-simulated at the same corner. A limit is the specification's unless the row says it is the
-project's own. A blank cell is a corner at which the row is not held, and a row with mismatch
-draws gives the range over them.
+The table and this section's figures come from one whole run of ``.ci/run``, both configurations,
+in a clean clone with an empty HOME at the commit whose samplers hold their top plates at VREF in
+reset (commit d9aca1a, whose run the README's section CPU describes). The figures in the sections
+above come from the whole run at commit aa28c48, before the samplers took RST_N, where they name no
+other run. The comparator and trim rows read the same figures in both runs, and the converter's
+rows moved by less than 0.1 LSB of linearity, 0.03 % of gain and 0.22 mV of channel offset. Figures
+of the comparator and its trim come from its extracted layout, the converter figures from the
+schematic with the extracted comparator in it, and the model's from the model with block figures
+that the model bench simulated at the same corner. A limit is the specification's unless the row
+says it is the project's own. A blank cell is a corner at which the row is not held, and a row with
+mismatch draws gives the range over them.
 
 .. list-table::
    :header-rows: 1
@@ -569,21 +572,21 @@ draws gives the range over them.
      - Source
    * - conversion_tt, sixteen DC inputs untrimmed, distance from the best-fit line
      - at most 2 LSB
-     - 0.468 LSB
+     - 0.497 LSB
      - 
      - 
      - schematic, extracted comparator
    * - dc_linearity, the same after the production trim, two draws a corner
      - at most 2 LSB
-     - 0.497 LSB
-     - 0.456 to 0.515 LSB
-     - 0.497 to 0.515 LSB
+     - 0.493 LSB
+     - 0.456 to 0.503 LSB
+     - 0.515 to 0.607 LSB
      - schematic, extracted comparator
    * - gain_error, gain error, two draws a corner
      - reported
-     - 1.799 %
-     - 1.693 to 1.716 %
-     - 1.889 to 1.926 %
+     - 1.824 %
+     - 1.686 to 1.716 %
+     - 1.889 to 1.951 %
      - schematic, extracted comparator
    * - model_agreement, sixteen DC codes, model against transistors, two draws a corner
      - at most 1 LSB
@@ -593,9 +596,9 @@ draws gives the range over them.
      - model and schematic
    * - channel_offset, input at which the fit crosses code 511.5, two draws a corner (own row)
      - within ±1.5 mV
-     - -0.216 and +0.216 mV
-     - 0.000 and -0.216 mV
-     - -0.539 and -0.323 mV
+     - -0.324 and +0.324 mV
+     - +0.216 and -0.324 mV
+     - -0.539 and -0.216 mV
      - schematic, extracted comparator
    * - gate_level_tt, kit-cell controller against RTL, three DC inputs
      - at most 1 LSB
@@ -605,7 +608,7 @@ draws gives the range over them.
      - schematic, extracted comparator
    * - power, VDD with the controller
      - at most 300 µW
-     - 180.3 µW
+     - 180.4 µW
      - 
      - 
      - schematic, extracted comparator
@@ -660,13 +663,13 @@ draws gives the range over them.
    * - sndr, at 4.9 MHz, worst of 200 instances
      - at least 57 dB
      - 
-     - 60.37 to 60.61 dB
+     - 60.38 to 60.62 dB
      - 
      - model
    * - sndr_stretch, the same
      - at least 59 dB
      - 
-     - 60.37 to 60.61 dB
+     - 60.38 to 60.62 dB
      - 
      - model
    * - logic_bench, failed cases
@@ -711,11 +714,17 @@ draws gives the range over them.
      - 0 LSB
      - 0 LSB
      - schematic, extracted comparator
+   * - start, failed starts at time zero at +0.9 and -0.9 V (own row)
+     - none
+     - 0
+     - 0
+     - 0
+     - schematic, extracted comparator
 
-The gates bench draws 180.3 µW from VDD at tt_1v20_27c with the kit-cell controller, and 32.0 µW
+The gates bench draws 180.4 µW from VDD at tt_1v20_27c with the kit-cell controller, and 32.0 µW
 from VREF, which feeds the drivers' last stage, the trim divider and the comparator's tail bias
 (schematic with the extracted comparator, whole run). With the worst model SNDR at ss_1v08_0c,
-60.37 dB or 9.74 effective bits, the Walden figure of merit P/(2^ENOB x fs) is 21.1 fJ a
+60.38 dB or 9.74 effective bits, the Walden figure of merit P/(2^ENOB x fs) is 21.1 fJ a
 conversion step on VDD alone and 24.9 fJ with VREF. residual_offset is missed by one die at
 ff_1v32_85c, and worst_residual and sampler_stress are rows of the project's own that are missed
 (section What is not met).

@@ -97,21 +97,21 @@ and din, or between outp and outn, made the extracted comparator decide the same
 ## Results
 
 The figures below come from one whole run of `.ci/run` (both configurations, `make check`) in a
-clean clone of this tree with an empty HOME, at the commit that trims and converts one die (commit
-aa28c48, whose run is described under CPU). Figures of the comparator and its trim come from its
+clean clone of this tree with an empty HOME, at the commit whose samplers hold their top plates at
+VREF in reset (commit d9aca1a, whose run is described under CPU). Figures of the comparator and its trim come from its
 extracted layout, the converter figures from the schematic with the extracted comparator in it,
 and the model rows from the model with block figures simulated at the same corner. A row with
 mismatch gives the range over its draws. A blank cell is a corner at which the row is not held.
 
 | Row | Limit | tt_1v20_27c | ss_1v08_0c | ff_1v32_85c | Source |
 |---|---|---|---|---|---|
-| conversion_tt, sixteen DC inputs untrimmed, distance from the best-fit line | at most 2 LSB | 0.468 LSB |  |  | schematic, extracted comparator |
-| dc_linearity, the same after the production trim, two draws a corner | at most 2 LSB | 0.497 LSB | 0.456 to 0.515 LSB | 0.497 to 0.515 LSB | schematic, extracted comparator |
-| gain_error, gain error, two draws a corner | reported | 1.799 % | 1.693 to 1.716 % | 1.889 to 1.926 % | schematic, extracted comparator |
+| conversion_tt, sixteen DC inputs untrimmed, distance from the best-fit line | at most 2 LSB | 0.497 LSB |  |  | schematic, extracted comparator |
+| dc_linearity, the same after the production trim, two draws a corner | at most 2 LSB | 0.493 LSB | 0.456 to 0.503 LSB | 0.515 to 0.607 LSB | schematic, extracted comparator |
+| gain_error, gain error, two draws a corner | reported | 1.824 % | 1.686 to 1.716 % | 1.889 to 1.951 % | schematic, extracted comparator |
 | model_agreement, sixteen DC codes, model against transistors, two draws a corner | at most 1 LSB | 1 LSB | 1 LSB | 1 LSB | model and schematic |
-| channel_offset, input at which the fit crosses code 511.5, two draws a corner (own row) | within ±1.5 mV | -0.216 and +0.216 mV | 0.000 and -0.216 mV | -0.539 and -0.323 mV | schematic, extracted comparator |
+| channel_offset, input at which the fit crosses code 511.5, two draws a corner (own row) | within ±1.5 mV | -0.324 and +0.324 mV | +0.216 and -0.324 mV | -0.539 and -0.216 mV | schematic, extracted comparator |
 | gate_level_tt, kit-cell controller against RTL, three DC inputs | at most 1 LSB | 0 LSB |  |  | schematic, extracted comparator |
-| power, VDD with the controller | at most 300 uW | 180.3 uW |  |  | schematic, extracted comparator |
+| power, VDD with the controller | at most 300 uW | 180.4 uW |  |  | schematic, extracted comparator |
 | residual_offset, held code, worst of 20 seeds | at most 1.5 mV | 0.046 to 0.655 mV | 0.025 to 0.879 mV | 0.086 to 2.707 mV | extracted |
 | residual_offset_stretch, the same | at most 0.75 mV | 0.046 to 0.655 mV | 0.025 to 0.879 mV | 0.086 to 2.707 mV | extracted |
 | offset_before_trim, 20 seeds | reported | -5.945 to 6.425 mV | -5.127 to 5.47 mV | -6.122 to 8.183 mV | extracted |
@@ -120,8 +120,8 @@ mismatch gives the range over its draws. A blank cell is a corner at which the r
 | decision_time, at 1 mV, lgcp_1 clock and the controller's load | at most 2 ns | 1.147 ns | 1.950 ns | 0.833 ns | extracted |
 | dnl, worst of 200 DAC instances | at most 0.8 LSB | 0.365 to 0.516 LSB |  |  | model |
 | missing_codes, the same instances | 0 | 0 |  |  | model |
-| sndr, at 4.9 MHz, worst of 200 instances | at least 57 dB |  | 60.37 to 60.61 dB |  | model |
-| sndr_stretch, the same | at least 59 dB |  | 60.37 to 60.61 dB |  | model |
+| sndr, at 4.9 MHz, worst of 200 instances | at least 57 dB |  | 60.38 to 60.62 dB |  | model |
+| sndr_stretch, the same | at least 59 dB |  | 60.38 to 60.62 dB |  | model |
 | logic_bench, failed cases | 0 | 0 |  |  | RTL in Icarus |
 | logic_reset, unknown output bits after 25 resets | 0 | 0 |  |  | RTL in Icarus |
 | flow_violations, routing and DRC markers | 0 | 0 |  |  | routed controller |
@@ -129,6 +129,7 @@ mismatch gives the range over its draws. A blank cell is a corner at which the r
 | flow_hold_slack, slow and fast, 5 % derate | at least 0 ns | 0.113 ns |  |  | routed controller |
 | sampler_stress, largest gate voltage lasting 0.2 ns (own row) | at most 1.32 V | 1.2240 V | 1.1613 V | 1.3235 V | schematic |
 | power_up, codes from the second conversion after a ramp (own row) | at most 2 LSB | 0 LSB | 0 LSB | 0 LSB | schematic, extracted comparator |
+| start, failed starts at time zero at +0.9 and -0.9 V (own row) | none | 0 | 0 | 0 | schematic, extracted comparator |
 
 Three rows are missed, and signoff/pending lists each with its figure. residual_offset is missed
 at ff_1v32_85c by one die of 20 (2.707 mV), whose offset before trim of 8.18 mV falls in the 7 to
@@ -143,16 +144,26 @@ The channel offset of the trimmed converter stays within ±0.54 mV on all six dr
 few tenths of a millivolt of the comparator's held flip points, which dc16 prints beside it. dc16
 set trim codes 32 and 36 at tt_1v20_27c, 0 and 35 at ss_1v08_0c, and 33 and 36 at ff_1v32_85c
 (code 32 is the sign bit alone, which trims nothing), each in 66 to 73 decisions. The gates bench
-also drew 32.0 uW from VREF at typical, so with the worst model SNDR at ss_1v08_0c (60.37 dB) the
+also drew 32.0 uW from VREF at typical, so with the worst model SNDR at ss_1v08_0c (60.38 dB) the
 Walden figure of merit is 21.1 fJ a conversion step on VDD alone and 24.9 fJ with VREF.
 
+RST_N now holds the samplers as well as the controller: while it is low each switch holds and a
+small PMOS holds its top plate at VREF, so every node of the converter has one DC state. The start
+bench, a row of the project's own, starts the converter at time zero with RST_N low and the inputs
+at +0.9 and then -0.9 V. Every start found its operating point directly and read 1023 or 0 from its
+first conversion on, at the three corners in this run and at the six crossings by hand. The
+power_up bench found its operating point directly too, and its first conversion after each ramp
+already read the settled code, which no row holds. The datasheet's section Start and reset gives
+the reset state.
+
 The drawn comparator passes the kit's DRC with no error and matches its schematic in LVS, and its
-wiring and area rows are given under Layout. The five planted faults are short_pair_tail (the
-input pair's tail drawn with two fingers, for decision_time), short_trim_tail (segment 4's tail
-with two fingers, for trim_range), small_boost_capacitor (for sndr), window_restore_sense (for
-logic_bench) and pair_source_on_trim_tail (for LVS), and the whole run caught all five: the
-decision took 3.07 to 3.10 ns at every corner, the span fell to 18.7 to 19.3 mV, the SNDR to 16.5
-to 16.7 dB, the controller's bench failed 2,075 cases, and LVS failed.
+wiring and area rows are given under Layout. The six planted faults are short_pair_tail (the input
+pair's tail drawn with two fingers, for decision_time), short_trim_tail (segment 4's tail with two
+fingers, for trim_range), small_boost_capacitor (for sndr), window_restore_sense (for logic_bench),
+sampler_top_plate_floating (the sampler's reset PMOS left out, for start) and
+pair_source_on_trim_tail (for LVS), and the whole run caught all six: the decision took 3.07 to
+3.10 ns at every corner, the span fell to 18.7 to 19.3 mV, the SNDR to 15.2 to 15.6 dB, the
+controller's bench failed 2,075 cases, both starts failed at every corner, and LVS failed.
 
 ## Mismatch
 
@@ -170,26 +181,20 @@ trim_range, model and flow benches print their own CPU time.
 
 | Bench | Runs in CI | Simulated per run | Time per run | Plan's budget |
 |---|---|---|---|---|
-| convert | 1 | 1.7 us | 15 min wall | 13 min |
+| convert | 1 | 1.7 us | 14 min wall | 13 min |
 | dc16 | 6 | the production trim, the model's block runs, then 1.7 us | 18 to 19 min wall | 14 min |
 | gates | 1 | 0.4 us with RTL, then 0.4 us with kit cells | 23 min wall | 23 min |
-| trim | 60 | 1.61, 1.74 and 1.76 us of extracted comparator in one ngspice process, the means at tt, ss and ff | 4.00, 4.49 and 4.36 CPU min, the means at tt, ss and ff | 2 min |
-| trim_range | 3, and 3 under the trim fault | 4.1 us | 9.6, 10.2 and 8.4 CPU min | 3.5 min |
-| model | 6, and 3 under the model fault | matching, step, sampler, regeneration, .noise and the production trim, then the model | 8.4 to 9.9 CPU min | 2 min |
+| trim | 60 | 1.61, 1.74 and 1.76 us of extracted comparator in one ngspice process, the means at tt, ss and ff | 3.89, 4.34 and 4.42 CPU min, the means at tt, ss and ff | 2 min |
+| trim_range | 3, and 3 under the trim fault | 4.1 us | 10.0, 10.9 and 8.8 CPU min | 3.5 min |
+| model | 6, and 3 under the model fault | matching, step, sampler, regeneration, .noise and the production trim, then the model | 8.8 to 10.0 CPU min | 2 min |
+| start | 3, and 3 under the start fault | 0.33 us twice, each from its own operating point | 5 min wall | none |
 | flow | 1 | the stock flow on the controller, two corners timed | 1.3 CPU min | 5 min |
 
-A production trim now takes 66 to 75 decisions (mean 69.8 over the 60 trim runs) where it took
-about 114 with full majorities, and the trim bench's transient fell from 2.0 to 2.2 us to 1.6 to
-1.8 us. Its CPU time a run fell only from 4.10, 4.63 and 4.39 to 4.00, 4.49 and 4.36 minutes,
-because the settling after each reset and each new code and the held code's three bisections are
-not shortened, and a simulated nanosecond cost about a quarter more CPU time than in the earlier
-run, for a reason that was not looked into.
-The whole `.ci/run` of commit aa28c48 ran the comparator configuration in about a minute, the
-models configuration's rows in 4,076 s and its planted faults in 1,395 s, 5,559 s in all with
-every core busy, and ended with exit 0 and both configurations SIGNOFF OPEN. The 35 minutes that
-the work aimed at are out of reach with these benches. After that run the channel_offset row was
-given its three corners, which it had been held at typical alone (Design failures), so its ss and
-ff figures above were printed by the run's dc16 benches but not yet judged by a row.
+A production trim takes 66 to 75 decisions (mean 69.8 over the 60 trim runs) where it took about
+114 with full majorities. The whole `.ci/run` of commit d9aca1a ran the comparator configuration in
+about a minute, the models configuration's rows in 4,046 s and its planted faults in 1,792 s, 5,927
+s in all with every core busy, and ended with exit 0 and both configurations SIGNOFF OPEN. The 35
+minutes that the work aimed at are out of reach with these benches.
 
 ## Use
 
