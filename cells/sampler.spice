@@ -72,7 +72,8 @@ xswitch top gate vin vss sg13_lv_nmos w=10u l=0.13u ng=4 as=2.65p ad=1.9p ps=17.
 * device holds the top plate at vref and the switch holds, so every node has one DC state. Held at
 * vdd instead, the top plates left the comparator's tail at 1.18 V, and its first decision after
 * reset was not made within the high phase at ss, 1.32 V and 0 C.
-* 0.15 by 2 um: off with its gate 0.3 V or more above its source, so it leaks far less than 27 pA
+* 0.15 by 2 um: in conversion its gate sits at vdd, above both ends (0.27 V above a 1.05 V plate at
+* ff_1v32_85c), so it leaks less than the 27 pA that it would with its gate at its source
 xclear top reset_n vref vdd sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 .ends sampler

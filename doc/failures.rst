@@ -427,13 +427,13 @@ the six crossings (by-hand `signoff sim` runs), and its figures did not move.
 First decision after reset with the top plates at VDD
 -----------------------------------------------------
 
-The first reset state held the top plates at VDD. The start bench met its row at the three
-corners in the whole run at 3dc436a, but at the crossing ss_1v32_0c (by-hand `signoff sim` of
+The first reset state held the top plates at VDD. The start bench met its row at the three corners
+in the whole run at 3dc436a, but at the crossing ss_1v32_0c (by-hand `signoff sim` of
 crossings/crossings.toml) the start at -0.9 V read 512, 0 and 0. With both comparator inputs at
 1.32 V in reset, the input pair had charged the tail to 1.18 V, and nothing discharges it before
 the first decision. The foot then pulled the tail down through the tail device while its bias
 dipped from 0.41 to 0.30 V, din fell only to 0.78 V within the 3.1 ns high phase, neither latch
-output rose, and the set-reset latch kept the polarity of its operating point. The second
-decision started from a tail at 0.79 V and resolved in under 1 ns. The PMOS now holds the top
-plates at VREF, 0.9 V, which leaves the tail near its level in conversion, and with its gate at
-VDD in conversion the device is off 0.3 V or more beyond its threshold.
+output rose, and the set-reset latch kept the polarity of its operating point. The second decision
+started from a tail at 0.79 V and resolved in under 1 ns. The PMOS now holds the top plates at
+VREF, 0.9 V, and the start then passed at all six crossings. In conversion the device's gate sits
+at VDD, above both of its ends, by at least 0.27 V at ff_1v32_85c, where leakage matters most.
