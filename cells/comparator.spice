@@ -37,34 +37,120 @@ xprecharge_p dip clock vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 as=0.54p ad=0.38p 
 xprecharge_n din clock vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 as=0.54p ad=0.38p ps=4.72u pd=2.76u
 
 * trim pair
-* each segment's tails share one foot, 18 uA a micron
+* each tile's tail shares one foot, 18 uA a micron
 xtrim_foot trim_foot clock vss vss sg13_lv_nmos w=9u l=0.13u ng=9 as=1.86p ad=1.86p ps=13.72u pd=13.72u
-* Units of 0.3 x 0.6 um at W/L 0.5, a seventy-second of the input pair's W/L, with 9 mV of Vt
-* sigma. A larger unit matches better, but its
-* source node, which floats up in reset, then carries so much gate capacitance that the trim
-* pair starts late in each decision and loses strength.
-xtrim_p0 dip gate_p0 trim_tail0 vss sg13_lv_nmos w=0.3u l=0.6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xtrim_n0 din gate_n0 trim_tail0 vss sg13_lv_nmos w=0.3u l=0.6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xtrim_p1 dip gate_p1 trim_tail1 vss sg13_lv_nmos w=0.6u l=0.6u ng=2 as=0.204p ad=0.114p ps=2.56u pd=1.36u
-xtrim_n1 din gate_n1 trim_tail1 vss sg13_lv_nmos w=0.6u l=0.6u ng=2 as=0.204p ad=0.114p ps=2.56u pd=1.36u
-xtrim_p2 dip gate_p2 trim_tail2 vss sg13_lv_nmos w=1.2u l=0.6u ng=4 as=0.318p ad=0.228p ps=3.92u pd=2.72u
-xtrim_n2 din gate_n2 trim_tail2 vss sg13_lv_nmos w=1.2u l=0.6u ng=4 as=0.318p ad=0.228p ps=3.92u pd=2.72u
-xtrim_p3 dip gate_p3 trim_tail3 vss sg13_lv_nmos w=2.4u l=0.6u ng=8 as=0.546p ad=0.456p ps=6.64u pd=5.44u
-xtrim_n3 din gate_n3 trim_tail3 vss sg13_lv_nmos w=2.4u l=0.6u ng=8 as=0.546p ad=0.456p ps=6.64u pd=5.44u
-xtrim_p4 dip gate_p4 trim_tail4 vss sg13_lv_nmos w=4.8u l=0.6u ng=16 as=1.002p ad=0.912p ps=12.08u pd=10.88u
-xtrim_n4 din gate_n4 trim_tail4 vss sg13_lv_nmos w=4.8u l=0.6u ng=16 as=1.002p ad=0.912p ps=12.08u pd=10.88u
 
-* segment tails
-* Each segment has a tail of its own, two 1.2 um fingers a unit, so 5.4 uA for a unit on each
-* side, the input pair's current density. Pairs of fingers share their drains, so that every
-* segment's tail node carries the same capacitance a unit and every tail starts alike. On one
-* shared tail the set units drew current from the others and the steps shrank toward full trim,
-* which left the 7 to 8 and 15 to 16 carries large.
-xtrim_source0 trim_tail0 bias trim_foot vss sg13_lv_nmos w=2.4u l=0.5u ng=2 as=0.816p ad=0.456p ps=6.16u pd=3.16u
-xtrim_source1 trim_tail1 bias trim_foot vss sg13_lv_nmos w=4.8u l=0.5u ng=4 as=1.272p ad=0.912p ps=9.32u pd=6.32u
-xtrim_source2 trim_tail2 bias trim_foot vss sg13_lv_nmos w=9.6u l=0.5u ng=8 as=2.184p ad=1.824p ps=15.64u pd=12.64u
-xtrim_source3 trim_tail3 bias trim_foot vss sg13_lv_nmos w=19.2u l=0.5u ng=16 as=4.008p ad=3.648p ps=28.28u pd=25.28u
-xtrim_source4 trim_tail4 bias trim_foot vss sg13_lv_nmos w=38.4u l=0.5u ng=32 as=7.656p ad=7.296p ps=53.56u pd=50.56u
+* The trim is 31 like tiles, and segment k is 2^k of them joined by its gate lines. A tile is a
+* 2.4 um tail finger at the input pair's current density, 5.4 uA, with a p unit and an n unit of
+* 0.3 x 0.6 um on a tail node of its own. Drawn as segments, each with one tail, the small segments'
+* tail nodes carried several times the wiring a unit of the large ones, started later in each
+* decision and were weaker a unit, which made the 7 to 8 and 15 to 16 carries the largest steps.
+* Units of W/L 0.5 are a seventy-second of the input pair's W/L, with 9 mV of Vt sigma. A larger
+* unit matches better, but its tail node, which floats up in reset, then carries so much gate
+* capacitance that the tile starts late in each decision and loses strength.
+
+* segment 0 tiles
+xtile_tail0 tile_tail0 bias trim_foot vss sg13_lv_nmos w=2.4u l=0.5u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+xtile_p0 dip gate_p0 tile_tail0 vss sg13_lv_nmos w=0.3u l=0.6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xtile_n0 din gate_n0 tile_tail0 vss sg13_lv_nmos w=0.3u l=0.6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* segment 1 tiles
+xtile_tail1 tile_tail1 bias trim_foot vss sg13_lv_nmos w=2.4u l=0.5u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+xtile_p1 dip gate_p1 tile_tail1 vss sg13_lv_nmos w=0.3u l=0.6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xtile_n1 din gate_n1 tile_tail1 vss sg13_lv_nmos w=0.3u l=0.6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xtile_tail2 tile_tail2 bias trim_foot vss sg13_lv_nmos w=2.4u l=0.5u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+xtile_p2 dip gate_p1 tile_tail2 vss sg13_lv_nmos w=0.3u l=0.6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xtile_n2 din gate_n1 tile_tail2 vss sg13_lv_nmos w=0.3u l=0.6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* segment 2 tiles
+xtile_tail3 tile_tail3 bias trim_foot vss sg13_lv_nmos w=2.4u l=0.5u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+xtile_p3 dip gate_p2 tile_tail3 vss sg13_lv_nmos w=0.3u l=0.6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xtile_n3 din gate_n2 tile_tail3 vss sg13_lv_nmos w=0.3u l=0.6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xtile_tail4 tile_tail4 bias trim_foot vss sg13_lv_nmos w=2.4u l=0.5u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+xtile_p4 dip gate_p2 tile_tail4 vss sg13_lv_nmos w=0.3u l=0.6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xtile_n4 din gate_n2 tile_tail4 vss sg13_lv_nmos w=0.3u l=0.6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xtile_tail5 tile_tail5 bias trim_foot vss sg13_lv_nmos w=2.4u l=0.5u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+xtile_p5 dip gate_p2 tile_tail5 vss sg13_lv_nmos w=0.3u l=0.6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xtile_n5 din gate_n2 tile_tail5 vss sg13_lv_nmos w=0.3u l=0.6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xtile_tail6 tile_tail6 bias trim_foot vss sg13_lv_nmos w=2.4u l=0.5u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+xtile_p6 dip gate_p2 tile_tail6 vss sg13_lv_nmos w=0.3u l=0.6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xtile_n6 din gate_n2 tile_tail6 vss sg13_lv_nmos w=0.3u l=0.6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* segment 3 tiles
+xtile_tail7 tile_tail7 bias trim_foot vss sg13_lv_nmos w=2.4u l=0.5u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+xtile_p7 dip gate_p3 tile_tail7 vss sg13_lv_nmos w=0.3u l=0.6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xtile_n7 din gate_n3 tile_tail7 vss sg13_lv_nmos w=0.3u l=0.6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xtile_tail8 tile_tail8 bias trim_foot vss sg13_lv_nmos w=2.4u l=0.5u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+xtile_p8 dip gate_p3 tile_tail8 vss sg13_lv_nmos w=0.3u l=0.6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xtile_n8 din gate_n3 tile_tail8 vss sg13_lv_nmos w=0.3u l=0.6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xtile_tail9 tile_tail9 bias trim_foot vss sg13_lv_nmos w=2.4u l=0.5u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+xtile_p9 dip gate_p3 tile_tail9 vss sg13_lv_nmos w=0.3u l=0.6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xtile_n9 din gate_n3 tile_tail9 vss sg13_lv_nmos w=0.3u l=0.6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xtile_tail10 tile_tail10 bias trim_foot vss sg13_lv_nmos w=2.4u l=0.5u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+xtile_p10 dip gate_p3 tile_tail10 vss sg13_lv_nmos w=0.3u l=0.6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xtile_n10 din gate_n3 tile_tail10 vss sg13_lv_nmos w=0.3u l=0.6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xtile_tail11 tile_tail11 bias trim_foot vss sg13_lv_nmos w=2.4u l=0.5u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+xtile_p11 dip gate_p3 tile_tail11 vss sg13_lv_nmos w=0.3u l=0.6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xtile_n11 din gate_n3 tile_tail11 vss sg13_lv_nmos w=0.3u l=0.6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xtile_tail12 tile_tail12 bias trim_foot vss sg13_lv_nmos w=2.4u l=0.5u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+xtile_p12 dip gate_p3 tile_tail12 vss sg13_lv_nmos w=0.3u l=0.6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xtile_n12 din gate_n3 tile_tail12 vss sg13_lv_nmos w=0.3u l=0.6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xtile_tail13 tile_tail13 bias trim_foot vss sg13_lv_nmos w=2.4u l=0.5u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+xtile_p13 dip gate_p3 tile_tail13 vss sg13_lv_nmos w=0.3u l=0.6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xtile_n13 din gate_n3 tile_tail13 vss sg13_lv_nmos w=0.3u l=0.6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xtile_tail14 tile_tail14 bias trim_foot vss sg13_lv_nmos w=2.4u l=0.5u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+xtile_p14 dip gate_p3 tile_tail14 vss sg13_lv_nmos w=0.3u l=0.6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xtile_n14 din gate_n3 tile_tail14 vss sg13_lv_nmos w=0.3u l=0.6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* segment 4 tiles
+xtile_tail15 tile_tail15 bias trim_foot vss sg13_lv_nmos w=2.4u l=0.5u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+xtile_p15 dip gate_p4 tile_tail15 vss sg13_lv_nmos w=0.3u l=0.6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xtile_n15 din gate_n4 tile_tail15 vss sg13_lv_nmos w=0.3u l=0.6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xtile_tail16 tile_tail16 bias trim_foot vss sg13_lv_nmos w=2.4u l=0.5u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+xtile_p16 dip gate_p4 tile_tail16 vss sg13_lv_nmos w=0.3u l=0.6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xtile_n16 din gate_n4 tile_tail16 vss sg13_lv_nmos w=0.3u l=0.6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xtile_tail17 tile_tail17 bias trim_foot vss sg13_lv_nmos w=2.4u l=0.5u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+xtile_p17 dip gate_p4 tile_tail17 vss sg13_lv_nmos w=0.3u l=0.6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xtile_n17 din gate_n4 tile_tail17 vss sg13_lv_nmos w=0.3u l=0.6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xtile_tail18 tile_tail18 bias trim_foot vss sg13_lv_nmos w=2.4u l=0.5u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+xtile_p18 dip gate_p4 tile_tail18 vss sg13_lv_nmos w=0.3u l=0.6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xtile_n18 din gate_n4 tile_tail18 vss sg13_lv_nmos w=0.3u l=0.6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xtile_tail19 tile_tail19 bias trim_foot vss sg13_lv_nmos w=2.4u l=0.5u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+xtile_p19 dip gate_p4 tile_tail19 vss sg13_lv_nmos w=0.3u l=0.6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xtile_n19 din gate_n4 tile_tail19 vss sg13_lv_nmos w=0.3u l=0.6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xtile_tail20 tile_tail20 bias trim_foot vss sg13_lv_nmos w=2.4u l=0.5u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+xtile_p20 dip gate_p4 tile_tail20 vss sg13_lv_nmos w=0.3u l=0.6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xtile_n20 din gate_n4 tile_tail20 vss sg13_lv_nmos w=0.3u l=0.6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xtile_tail21 tile_tail21 bias trim_foot vss sg13_lv_nmos w=2.4u l=0.5u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+xtile_p21 dip gate_p4 tile_tail21 vss sg13_lv_nmos w=0.3u l=0.6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xtile_n21 din gate_n4 tile_tail21 vss sg13_lv_nmos w=0.3u l=0.6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xtile_tail22 tile_tail22 bias trim_foot vss sg13_lv_nmos w=2.4u l=0.5u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+xtile_p22 dip gate_p4 tile_tail22 vss sg13_lv_nmos w=0.3u l=0.6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xtile_n22 din gate_n4 tile_tail22 vss sg13_lv_nmos w=0.3u l=0.6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xtile_tail23 tile_tail23 bias trim_foot vss sg13_lv_nmos w=2.4u l=0.5u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+xtile_p23 dip gate_p4 tile_tail23 vss sg13_lv_nmos w=0.3u l=0.6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xtile_n23 din gate_n4 tile_tail23 vss sg13_lv_nmos w=0.3u l=0.6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xtile_tail24 tile_tail24 bias trim_foot vss sg13_lv_nmos w=2.4u l=0.5u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+xtile_p24 dip gate_p4 tile_tail24 vss sg13_lv_nmos w=0.3u l=0.6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xtile_n24 din gate_n4 tile_tail24 vss sg13_lv_nmos w=0.3u l=0.6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xtile_tail25 tile_tail25 bias trim_foot vss sg13_lv_nmos w=2.4u l=0.5u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+xtile_p25 dip gate_p4 tile_tail25 vss sg13_lv_nmos w=0.3u l=0.6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xtile_n25 din gate_n4 tile_tail25 vss sg13_lv_nmos w=0.3u l=0.6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xtile_tail26 tile_tail26 bias trim_foot vss sg13_lv_nmos w=2.4u l=0.5u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+xtile_p26 dip gate_p4 tile_tail26 vss sg13_lv_nmos w=0.3u l=0.6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xtile_n26 din gate_n4 tile_tail26 vss sg13_lv_nmos w=0.3u l=0.6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xtile_tail27 tile_tail27 bias trim_foot vss sg13_lv_nmos w=2.4u l=0.5u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+xtile_p27 dip gate_p4 tile_tail27 vss sg13_lv_nmos w=0.3u l=0.6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xtile_n27 din gate_n4 tile_tail27 vss sg13_lv_nmos w=0.3u l=0.6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xtile_tail28 tile_tail28 bias trim_foot vss sg13_lv_nmos w=2.4u l=0.5u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+xtile_p28 dip gate_p4 tile_tail28 vss sg13_lv_nmos w=0.3u l=0.6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xtile_n28 din gate_n4 tile_tail28 vss sg13_lv_nmos w=0.3u l=0.6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xtile_tail29 tile_tail29 bias trim_foot vss sg13_lv_nmos w=2.4u l=0.5u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+xtile_p29 dip gate_p4 tile_tail29 vss sg13_lv_nmos w=0.3u l=0.6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xtile_n29 din gate_n4 tile_tail29 vss sg13_lv_nmos w=0.3u l=0.6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xtile_tail30 tile_tail30 bias trim_foot vss sg13_lv_nmos w=2.4u l=0.5u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+xtile_p30 dip gate_p4 tile_tail30 vss sg13_lv_nmos w=0.3u l=0.6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xtile_n30 din gate_n4 tile_tail30 vss sg13_lv_nmos w=0.3u l=0.6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * trim levels
 * 82.5, 17.5, 17.5 and 182.5 kohm put the taps at 0.6525, 0.600 and 0.5475 V, so dV is 105 mV;

@@ -221,34 +221,35 @@ it is now drawn and extracted.
 Every dac_step row is met. The held error is the switch's charge injection at the end of the track
 phase, which is common to both sides of the converter.
 
-.. list-table:: decision, extracted comparator, hand floorplan
+.. list-table:: decision, extracted comparator, hand floorplan with the tiled trim
    :header-rows: 1
 
    * - Corner
      - delay_ns
      - Row
    * - ss_1v32_0c
-     - 1.459
+     - 1.538
      - met
    * - ss_1v08_85c
-     - 1.654
+     - 1.669
      - met
    * - ff_1v08_85c
-     - 0.969
+     - 0.985
      - met
    * - ff_1v32_0c
-     - 0.868
+     - 0.892
      - met
    * - ff_wcs_1v20_27c
-     - 0.968
+     - 0.995
      - met
    * - ss_bcs_1v20_27c
-     - 1.404
+     - 1.440
      - met
 
 The decision figures come from ``signoff sim -j 6 crossings/crossings.toml decision`` at the six
 crossings, on the extracted comparator as it is now drawn, clocked through sg13g2_lgcp_1 and 15 fF
-with dec loaded by the controller's four gate inputs and 8 fF. The first drawing, routed on tracks
+with dec loaded by the controller's four gate inputs and 8 fF. Before the trim was drawn as like
+tiles they read 0.868 to 1.654 ns, up to 0.08 ns less. The first drawing, routed on tracks
 and spines, missed the 2 ns row at ss_1v32_0c (2.176 ns), ss_1v08_85c (2.311 ns) and
 ss_bcs_1v20_27c (2.029 ns) with a kinder clock and load.
 

@@ -230,8 +230,9 @@ Coding
 ~~~~~~
 
 The trim pair has five binary segments of 1, 2, 4, 8 and 16 units on each side, each unit a
-0.3 x 0.6 µm device at W/L 0.5, a seventy-second of the input pair's W/L. Each segment has a tail
-current source of its own, sized as its units, on one clocked foot. A divider on VREF sets three
+0.3 x 0.6 µm device at W/L 0.5, a seventy-second of the input pair's W/L. The units are drawn as 31
+like tiles, each a 2.4 µm tail finger with one unit on each side on a tail node of its own, and
+segment k is 2^k tiles. All tails share one clocked foot. A divider on VREF sets three
 levels, 0.6525, 0.600 and 0.5475 V, each decoupled by 0.6 pF, and draws about 3 µA. Both gates of a
 segment whose bit is 0 sit at the middle level. A segment whose bit is 1 has one gate at the upper
 level and the other at the lower level, in the order that TRIM5 picks, so each step is the 105 mV
@@ -305,7 +306,7 @@ best-fit line of the sixteen codes crosses code 511.5. A row of the project's ow
 so the channel offset follows the comparator's held flip points at 0.600 and 0.573 V, which dc16
 prints beside it. On the six draws it lay within 0.35 mV of the nearer of them.
 
-.. list-table:: Offsets after trim (whole run)
+.. list-table:: Offsets after trim (residual_offset by hand on the tiled trim, the rest from the whole run)
    :header-rows: 1
 
    * - Figure
@@ -314,9 +315,9 @@ prints beside it. On the six draws it lay within 0.35 mV of the nearer of them.
      - ff_1v32_85c
      - Source
    * - residual_offset, 20 draws
-     - 0.046 to 0.655 mV
-     - 0.025 to 0.879 mV
-     - 0.086 to 2.707 mV
+     - 0.036 to 0.543 mV
+     - 0.066 to 0.990 mV
+     - 0.137 to 1.772 mV
      - extracted
    * - channel_offset_mv, two draws
      - -0.216 and +0.216 mV
@@ -343,7 +344,7 @@ largest gap between the flip points of adjacent codes plus the drift of a code s
 27 C and held at the corner. That bounds the residual of every offset within the range, not only
 of the drawn seeds.
 
-.. list-table:: trim_range (whole run, extracted, no mismatch)
+.. list-table:: trim_range (by-hand runs on the tiled drawing, extracted, no mismatch)
    :header-rows: 1
 
    * - Figure
@@ -351,43 +352,43 @@ of the drawn seeds.
      - ss_1v08_0c
      - ff_1v32_85c
    * - smaller span
-     - 34.05 mV
-     - 34.63 mV
-     - 33.45 mV
+     - 32.41 mV
+     - 32.64 mV
+     - 31.88 mV
    * - mean step
-     - 1.10 mV
-     - 1.12 mV
-     - 1.09 mV
-   * - largest step, at the 15 to 16 carry
-     - 3.88 mV
-     - 4.09 mV
-     - 3.84 mV
+     - 1.05 mV
+     - 1.05 mV
+     - 1.03 mV
+   * - largest step, at the 7 to 8 carry
+     - 1.67 mV
+     - 1.74 mV
+     - 1.71 mV
    * - full-trim shift change, 0.600 to 0.573 V
-     - 0.91 mV
-     - 1.16 mV
+     - 0.94 mV
+     - 1.75 mV
      - 0.66 mV
    * - drift of the held code
-     - 0.83 mV
-     - 1.85 mV
-     - 0.77 mV
+     - 1.02 mV
+     - 1.79 mV
+     - 0.70 mV
    * - worst_residual
-     - 2.77 mV
-     - 3.90 mV
-     - 2.70 mV
+     - 1.85 mV
+     - 2.66 mV
+     - 1.55 mV
    * - CPU time of the run
-     - 9.57 min
-     - 10.19 min
-     - 8.42 min
+     - 9.82 min
+     - 11.74 min
+     - 11.23 min
 
-On the drawn block the steps are not binary. At ss_1v08_0c (trim_range, whole run, extracted) the
-small segments shift the flip point
-by 0.62 (segment 0), 0.73, 0.94, 1.14 and 1.21 mV a unit (segment 4), so the carries into
-magnitudes 8 and 16 are the largest steps, 2.97 and 4.09 mV. On the schematic with the layout's
-wiring budgets added the per-segment tails had brought the largest step to 1.39 mV at
-ss_1v08_0c (Design failures, section Trim carries compressed by a shared tail), so the drawn
-segment tails are the likely cause. worst_residual is a row of the project's own and is missed at
-every corner. The binding residual_offset row is missed by the one of its 60 draws whose offset
-before trim (8.18 mV at ff_1v32_85c) falls in the 7 to 8 carry.
+The figures come from ``signoff sim signoff/chows.toml trim_range`` at the three corners on the
+drawing of 31 like tiles. At ss_1v08_0c segments 1 to 4 shift the flip point by 1.01, 1.02, 1.06
+and 1.06 mV a unit, and segment 0, whose tile ends the left row, by 0.62 and 0.76 mV for the two
+signs, so the carries into magnitudes 8 and 16 are still the largest steps, 1.46 to 1.74 mV (Design
+failures, sections Trim segments with a tail each and End tiles of the trim rows). A code set at
+1.2 V and 27 C then drifts by up to 1.79 mV when held at ss_1v08_0c, where the full-trim shift
+changes by 1.75 mV from 0.600 to 0.573 V. Halving every tile node's capacitance did not reduce
+that change (1.91 mV, by hand), so it is left to the input pair's tail. worst_residual is a row of
+the project's own and is missed at every corner.
 
 Gain error
 ----------
@@ -758,24 +759,23 @@ What is not met
 The sign-off's pending list names every open item with its figure. At the whole run these were
 the following.
 
-* worst_residual, a row of the project's own, reads 2.77, 3.90 and 2.70 mV at tt_1v20_27c, ss_1v08_0c and
-  ff_1v32_85c against 1.5 mV.
-  On the drawn block the small trim segments are weaker a unit than the large ones, so the carries
-  into magnitudes 8 and 16 are 2.97 and 4.09 mV at ss_1v08_0c, and a code set at 1.2 V and 27 C
-  drifts up to 1.85 mV when held there. One of the 60 drawn dies falls in such a gap and misses
-  residual_offset.
-* The drawn comparator misses its wiring budgets on dip and din (17.0 and 17.2 fF against 10 fF),
-  on outp and outn (12.2 and 12.1 fF against 5 fF) and on the tail (38.5 fF against 15 fF), and
-  its area budget (6,359 µm² against 3,000 µm²). dip and din are balanced within 0.16 fF, which is
+* worst_residual, a row of the project's own, reads 1.85, 2.66 and 1.55 mV at tt_1v20_27c,
+  ss_1v08_0c and ff_1v32_85c against 1.5 mV on the tiled trim (by-hand runs, section Trim
+  characteristic). Segment 0's tile ends the left row and is weaker than the others, so the 7 to 8
+  carry is 1.67 to 1.74 mV, and a code set at 1.2 V and 27 C drifts up to 1.79 mV when held at
+  ss_1v08_0c.
+* The drawn comparator misses its wiring budgets on dip and din (16.3 and 16.5 fF against 10 fF),
+  on outp and outn (12.2 and 12.1 fF against 5 fF) and on the tail (37.7 fF against 15 fF), and
+  its area budget (6,359 µm² against 3,000 µm²). dip and din are balanced within 0.21 fF, which is
   what the decision time depends on most.
 * sampler_stress, a row of the project's own, reads 1.3235 V at ff_1v32_85c against 1.32 V after
   three recorded attempts, and 1.3386 V at ss_1v32_0c and 1.3222 V at ff_1v32_0c among the
   crossings (Design failures, section Sampler stress after three more attempts).
-* residual_offset reads 2.707 mV at ff_1v32_85c on one die of 20 against 1.5 mV, and at most
-  1.376 mV on the other 59 draws of the three corners. That die's offset before trim, 8.18 mV,
-  falls in the 7 to 8 carry, whose codes flip at -1.63 and +1.84 mV in production, and the code
-  kept flips at -2.71 mV when held at 1.32 V and 85 C. This is the gap that worst_residual bounds.
-  The 20 draws are other dies than before, because the comparator is now the first device that
-  the trim deck reads, so the row had been met only by where the earlier seeds fell.
-* residual_offset_stretch is a stretch row and gates nothing. 9 of the 60 residuals lie above
-  0.75 mV (Results).
+* residual_offset reads 1.772 mV at ff_1v32_85c on one die of 20 against 1.5 mV, and at most
+  1.305 mV on the other 59 draws of the three corners (by-hand ``signoff sim`` of the trim bench
+  with 20 draws at each corner, tiled trim). That die's offset before trim, 8.41 mV, falls in the
+  7 to 8 carry, whose codes flip at -1.14 and +1.48 mV in production, and the code kept flips at
+  -1.77 mV when held at 1.32 V and 85 C. This is the gap that worst_residual bounds. Before the
+  tiles the worst die read 2.707 mV.
+* residual_offset_stretch is a stretch row and gates nothing. 10 of the 60 residuals lie above
+  0.75 mV in that run.

@@ -437,3 +437,57 @@ output rose, and the set-reset latch kept the polarity of its operating point. T
 started from a tail at 0.79 V and resolved in under 1 ns. The PMOS now holds the top plates at
 VREF, 0.9 V, and the start then passed at all six crossings. In conversion the device's gate sits
 at VDD, above both of its ends, by at least 0.27 V at ff_1v32_85c, where leakage matters most.
+
+Planted fault patch against an edited comment
+---------------------------------------------
+
+The whole run at 7091dee ended with exit 2, because the patch of the planted fault
+sampler_top_plate_floating no longer applied. That commit had reworded the comment above the reset
+PMOS, which the patch removes with its comment, and no whole run had been made for it on the
+grounds that it changed only comments. A patch's context is part of the product it guards, so the
+patch was made again from the tree, and every patch of tests/faults was applied to the tree with
+``git apply --check`` before the next whole run.
+
+Trim segments with a tail each
+------------------------------
+
+Drawn as segments, each with one tail device, the trim's tail nodes carried 4.7, 20.8, 27.7, 20.9
+and 22.6 fF of extracted wiring for segments 0 to 4, from 4.7 fF a unit down to 1.4 fF, because
+segments 1 to 3 joined their halves across the tail rows on Metal4. A small segment's node took
+longer to fall in each decision, so its units steered current later: at ss_1v08_0c the segments
+moved the flip point by 0.62 to 1.21 mV a unit, and the 7 to 8 and 15 to 16 carries were 2.97 and
+4.09 mV (whole run at d9aca1a). The trim is now 31 like tiles. A tile is one 2.4 µm tail finger
+in a row of its own under the pair rows, with its p and n units stacked above it, and its tail
+node is one Metal3 riser of about 8 µm; a segment is 2^k tiles joined only by its gate lines. The
+tile nodes carry 2.2 to 3.8 fF each. In by-hand ``signoff sim`` runs of trim_range (extracted, no
+mismatch) the largest step fell to 1.67, 1.74 and 1.71 mV at tt_1v20_27c, ss_1v08_0c and
+ff_1v32_85c, and segments 1 to 4 moved the flip point by 1.01 to 1.06 mV a unit at ss_1v08_0c.
+
+Trim foot beside a gate line
+----------------------------
+
+The first tile drawing joined the two halves of the trim foot by a Metal4 track over the foot
+row, 0.55 µm from segment 4's n gate track, which put 5.0 fF between trim foot and gate_n4 and
+0.3 fF on gate_p4, and its segment 0 rose beside its own end tile, 1.3 fF on its p gates against
+0.1 fF on its n gates. The trim foot falls at the start of every decision and kicked one side of
+those segments, and the decision at ss_1v08_0c took 2.006 ns against the 2 ns limit (decision
+bench, by hand, extracted). The tiles' source strap now crosses under the pair instead, and each
+segment's two risers lie alike between the tile risers, which brought it to 1.966 ns, and to
+1.669 ns at the worst of the six crossings.
+
+End tiles of the trim rows
+--------------------------
+
+With the tiles, segment 0 still moves the flip point by only 0.62 to 0.76 mV at ss_1v08_0c against
+about 1.05 mV a unit for the others, so the 7 to 8 and 15 to 16 carries remain the largest steps.
+Each tile riser couples about 1.3 fF to the next cell's, which falls alike and does not load it,
+but segment 0's tile sits at the outer end of the left row, where that coupling goes to nodes that
+stand still. With its segment set, that tile steered 0.19 fC between its units in the first 1.6 ns
+of a decision, against 0.27 fC for a set tile of segment 4, from about the same tail charge
+(decision deck with its currents saved, by hand, extracted, ss_1v08_0c). Halving every tile node's
+extracted capacitance raised segment 0 to 0.83 and 1.00 mV. A drawing that gave both outer ends to
+segment 3 and moved segments 0 and 1 inside brought segment 0 to 1.01 mV, but segment 3 fell to
+0.96 mV a unit while segment 4 read 1.07 mV a unit, and the 15 to 16 carry rose to 2.02 mV
+(trim_range at ss_1v08_0c, by hand). That drawing was not kept. The strength a unit of a set
+segment grows with the segment, which like units do not remove, so the next attempt is the
+sub-binary weights of the plan.

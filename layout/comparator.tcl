@@ -12,15 +12,6 @@ set sizes {
     tail_b         nmos 2    0.5  42 tail       bias       foot
     bias_diode     nmos 2    0.5  1  bias       bias       vss
     tail_dummy     nmos 2    0.5  1  vss        vss        vss
-    trim_source0   nmos 2.4  0.5  1  trim_tail0 bias       trim_foot
-    trim_source1_a nmos 2.4  0.5  1  trim_tail1 bias       trim_foot
-    trim_source1_b nmos 2.4  0.5  1  trim_tail1 bias       trim_foot
-    trim_source2_a nmos 2.4  0.5  2  trim_tail2 bias       trim_foot
-    trim_source2_b nmos 2.4  0.5  2  trim_tail2 bias       trim_foot
-    trim_source3_a nmos 2.4  0.5  4  trim_tail3 bias       trim_foot
-    trim_source3_b nmos 2.4  0.5  4  trim_tail3 bias       trim_foot
-    trim_source4_a nmos 2.4  0.5  8  trim_tail4 bias       trim_foot
-    trim_source4_b nmos 2.4  0.5  8  trim_tail4 bias       trim_foot
     input_p_a      nmos 0.675 0.3 4  dip        inp        tail
     input_p_b      nmos 0.675 0.3 4  dip        inp        tail
     input_p_c      nmos 0.675 0.3 4  dip        inp        tail
@@ -30,25 +21,8 @@ set sizes {
     input_n_c      nmos 0.675 0.3 4  din        inn        tail
     input_n_d      nmos 0.675 0.3 4  din        inn        tail
     pair_dummy     nmos 0.675 0.3 2  vss        vss        vss
-    trim_p0        nmos 0.3  0.6  1  dip        gate_p0    trim_tail0
-    trim_n0        nmos 0.3  0.6  1  din        gate_n0    trim_tail0
-    trim_p1_a      nmos 0.3  0.6  1  dip        gate_p1    trim_tail1
-    trim_p1_b      nmos 0.3  0.6  1  dip        gate_p1    trim_tail1
-    trim_n1_a      nmos 0.3  0.6  1  din        gate_n1    trim_tail1
-    trim_n1_b      nmos 0.3  0.6  1  din        gate_n1    trim_tail1
-    trim_p2_a      nmos 0.3  0.6  2  dip        gate_p2    trim_tail2
-    trim_p2_b      nmos 0.3  0.6  2  dip        gate_p2    trim_tail2
-    trim_n2_a      nmos 0.3  0.6  2  din        gate_n2    trim_tail2
-    trim_n2_b      nmos 0.3  0.6  2  din        gate_n2    trim_tail2
-    trim_p3_a      nmos 0.3  0.6  4  dip        gate_p3    trim_tail3
-    trim_p3_b      nmos 0.3  0.6  4  dip        gate_p3    trim_tail3
-    trim_n3_a      nmos 0.3  0.6  4  din        gate_n3    trim_tail3
-    trim_n3_b      nmos 0.3  0.6  4  din        gate_n3    trim_tail3
-    trim_p4_a      nmos 0.3  0.6  8  dip        gate_p4    trim_tail4
-    trim_p4_b      nmos 0.3  0.6  8  dip        gate_p4    trim_tail4
-    trim_n4_a      nmos 0.3  0.6  8  din        gate_n4    trim_tail4
-    trim_n4_b      nmos 0.3  0.6  8  din        gate_n4    trim_tail4
-    trim_dummy     nmos 0.3  0.6  1  vss        vss        vss
+    tile_tail      nmos 2.4  0.5  2  tile_tail  bias       trim_foot
+    tile_unit      nmos 0.3  0.6  2  dip        gate       tile_tail
     release_p      nmos 2    0.26 2  outp       dip        vss
     release_n      nmos 2    0.26 2  outn       din        vss
     latch_np       nmos 2    0.13 2  outp       outn       vss
@@ -493,6 +467,74 @@ proc track {y args} {
     }
 }
 
+# One cell of the trim, two tiles wide, or one tile at the end of a side. The tail fingers lie
+# upside down in a row of their own, with their gates on the bias strap below, and share their
+# source. Above them a unit cell in each pair row shares its drain. Each tile's tail node is one
+# Metal3 riser at its unit column, from the tail drain through both unit sources, so every tile
+# carries the same short node. The units' gates are not joined in the cell, so that the first
+# cell can hold two segments; each finger rises to the gate strap given for it in each row.
+proc tile_cell {x fingers lower_gates upper_gates} {
+    global tile_count
+    incr tile_count
+    set name tile$tile_count
+    lassign [size tile_tail] kind width length
+    set tail_x [expr {$fingers == 2 ? $x + 0.1 : $x}]
+    box values [um $tail_x] [um 16.2] [um $tail_x] [um 16.2]
+    magic::gencell sg13g2::sg13_lv_nmos ${name}_tail w $width l $length nf $fingers m 1 \
+        viasrc 0 viadrn 0 viagate 0 topc 0 botc 1 conn_gates 1
+    cellname rename [instance list celldef ${name}_tail] comparator_${name}_tail
+    set tail_pitch [expr {$length + 0.38}]
+    for {set column 0} {$column <= $fingers} {incr column} {
+        set cx [expr {$tail_x + 0.15 + $column * $tail_pitch}]
+        set y [expr {$column % 2 == 0 ? 19.45 : 20.9}]
+        stub $cx 17.77 $y
+        via via1 $cx $y
+    }
+    set gx [expr {$tail_x + 0.59}]
+    stub $gx 16.35 15.9
+    via via1 $gx 15.9
+
+    lassign [size tile_unit] kind width length
+    set unit_pitch [expr {$length + 0.38}]
+    foreach body {24.6 29.7} source {22.35 27.45} drain {24.35 29.45} gates [list $lower_gates $upper_gates] row {lower upper} {
+        box values [um $x] [um $body] [um $x] [um $body]
+        magic::gencell sg13g2::sg13_lv_nmos ${name}_$row w $width l $length nf $fingers m 1 \
+            viasrc 0 viadrn 0 viagate 0 botc 0 conn_gates 0
+        cellname rename [instance list celldef ${name}_$row] comparator_${name}_$row
+        for {set column 0} {$column <= $fingers} {incr column} {
+            set cx [expr {$x + 0.15 + $column * $unit_pitch}]
+            set y [expr {$column % 2 == 0 ? $source : $drain}]
+            stub $cx [expr {$body + 0.33}] $y
+            via via1 $cx $y
+        }
+        for {set finger 0} {$finger < $fingers} {incr finger} {
+            set gx [expr {$x + 0.64 + $finger * $unit_pitch}]
+            set gy [lindex $gates $finger]
+            stub $gx [expr {$body + 0.7}] $gy
+            via via1 $gx $gy
+        }
+    }
+
+    # tail node risers, with Metal2 pads long enough for the area rule and reaching inwards
+    foreach column [expr {$fingers == 2 ? {0 2} : {0}}] {
+        set cx [expr {$x + 0.15 + $column * $unit_pitch}]
+        set inward [expr {$column == 0 ? 0.6 : -0.6}]
+        foreach y {19.45 22.35 27.45} {
+            rect m2 [expr {$cx - $inward / 3.0}] [expr {$y - 0.1}] [expr {$cx + $inward}] [expr {$y + 0.1}]
+            via via2 $cx $y
+        }
+        vstrap m3 $cx 19.45 27.45
+    }
+}
+
+# One segment's gates in one pair row: a Metal2 strap over its fingers' gates at y, dropping on
+# Metal3 at the riser's x to the segment's Metal4 track at track_y.
+proc segment_gates {y riser track_y args} {
+    hstrap m2 [tcl::mathfunc::min $riser {*}$args] [tcl::mathfunc::max $riser {*}$args] $y
+    via via2 $riser $y
+    vstrap m3 $riser $track_y $y
+}
+
 set ports {inp inn clk trim5 trim4 trim3 trim2 trim1 trim0 dec vref vdd vss}
 set straps {}
 
@@ -542,49 +584,36 @@ via via2 17.0 1.0
 via via2 32.2 1.0
 
 # tail rows
-# Each row holds half of the input tail between the halves of the segment tails, with one finger
-# of dummy at each end. The bias diode is one more tail finger at the left of the lower row; its
-# drain takes the source strap, which is free there. The drain strap runs just under the devices
-# and the source strap by the tie, about 1.7 um apart, because foot coupled strongly to tail across
-# straps at the closer spacing.
+# Each row holds half of the input tail, with one finger of dummy at each end. The bias diode is one
+# more tail finger at the left of the lower row; its drain takes the source strap, which is free
+# there. The drain strap runs just under the devices and the source strap by the tie, about 1.7 um
+# apart, because foot coupled strongly to tail across straps at the closer spacing.
 set row_tie 3.75
 set drain 5.95
 set source 4.25
 set body 6.2
 set gate 9.6
-dummy tail_dummy_1 -30.13 $body left
-device bias_diode    -28.35 $body $source tie $gate
-device trim_source4_a -26.57 $body $drain $source $gate
-device tail_a        -18.63 $body $drain $source $gate
-device trim_source4_b  19.23 $body $drain $source $gate
-dummy tail_dummy_2     27.17 $body right
+dummy tail_dummy_1 -22.19 $body left
+device bias_diode  -20.41 $body $source tie $gate
+device tail_a      -18.63 $body $drain $source $gate
+dummy tail_dummy_2  19.23 $body right
 ptie -33.0 28.5 $row_tie
-bridge bias_diode trim_source4_b G
+bridge bias_diode tail_a G
 
 set row_tie 10.1
 set drain 12.25
 set source 10.6
 set body 12.5
 set gate 15.9
-dummy tail_dummy_3    -31.05 $body left
-device trim_source0   -29.27 $body $drain $source $gate
-device trim_source1_a -27.49 $body $drain $source $gate
-device trim_source2_a -25.71 $body $drain $source $gate
-device trim_source3_a -23.05 $body $drain $source $gate
-device tail_b         -18.63 $body $drain $source $gate
-device trim_source3_b  19.23 $body $drain $source $gate
-device trim_source2_b  23.65 $body $drain $source $gate
-device trim_source1_b  26.31 $body $drain $source $gate
-dummy tail_dummy_4     28.09 $body right
+dummy tail_dummy_3 -20.41 $body left
+device tail_b      -18.63 $body $drain $source $gate
+dummy tail_dummy_4  19.23 $body right
 ptie -33.0 29.4 $row_tie
-bridge trim_source0 trim_source1_b G
-bridge trim_source0 trim_source3_a S
-bridge trim_source3_b trim_source1_b S
 
 # bias, on the left edge from both tail rows' gates and the diode up to its resistor
 tap bias_diode D -33.5
 tap bias_diode G -33.5
-tap trim_source0 G -33.5
+tap tail_b G -33.5
 vstrap m3 -33.5 4.25 45.3
 
 # foot, from the foot's drain up to both tails' sources
@@ -597,43 +626,19 @@ tap tail_b S 2.0
 vstrap m3 -2.0 -0.05 10.6
 vstrap m3 2.0 -0.05 10.6
 
-# trim foot, to the segment tails' sources at both ends of the tail rows
-tap trim_foot D -20.6
-tap trim_source4_a S -20.6
-tap trim_source3_a S -20.6
-vstrap m3 -20.6 -0.05 10.6
-tap trim_source4_b S 20.6
-tap trim_source3_b S 20.6
-vstrap m3 20.6 4.25 10.6
-track 4.3 -20.6 20.6
+# trim foot, up the left side of the tail rows to the tiles' source strap
+tap trim_foot D -21.97
+vstrap m3 -21.97 -0.05 20.9
+via via2 -21.97 20.9
 
-# segment tails
-# Segments 0 to 3 rise straight from their tail drains into their columns of the trim pair. The
-# lower row's segment 4 meets its risers over a Metal4 strap, and each of segments 1 to 3 joins its
-# two halves across the tail rows on Metal4.
-tap trim_source4_a D -24.25
-vstrap m3 -24.25 4.25 6.3
-tap trim_source4_b D 24.25
-vstrap m3 24.25 4.25 6.3
-track 6.3 -24.25 -14.0 14.0 24.25
-tap trim_source3_a D -22.5
-tap trim_source3_b D 22.5
-track 12.0 -22.5 22.5
-tap trim_source2_a D -24.25
-tap trim_source2_b D 24.25
-track 12.5 -24.25 24.25
-tap trim_source1_a D -27.3
-tap trim_source1_b D 27.3
-track 13.0 -27.3 27.3
-tap trim_source0 D -29.2
-
-# input pair and trim pair
+# input pair and trim
 # Two rows mirror each other about the centre line. The pair is a two-by-two common centroid of
-# quarters, inp on the left of the lower row and on the right of the upper one. The trim halves
-# continue each half row outwards, so that a half row carries one drain net on one strap: dip on
-# the lower left and upper right, din on the others. A segment's two halves on one side are stacked
-# and share their tail riser. As in the tail rows, the drain strap runs just under the devices and
-# the source strap by the tie, which keeps the drain stubs short and dip away from tail.
+# quarters, inp on the left of the lower row and on the right of the upper one. The trim's unit
+# cells continue each half row outwards, so that a half row carries one drain net on one strap: dip
+# on the lower left and upper right, din on the others. A tile's p and n units are stacked over
+# its tail finger, which lies in a row of its own under the pair rows. As in the tail rows, the
+# drain strap runs just under the devices and the source strap by the tie, which keeps the drain
+# stubs short and dip away from tail.
 set lower_base 21.6
 set upper_base 26.7
 set lower_tie [expr {$lower_base + 0.25}]
@@ -648,52 +653,46 @@ set upper_body [expr {$upper_base + 3.0}]
 set upper_gate [expr {$upper_base + 4.9}]
 
 set row_tie $lower_tie
-dummy trim_dummy_1  -31.36 $lower_body left
-device trim_p0      -29.48 $lower_body $lower_drain $lower_source $lower_gate
-device trim_p1_a    -27.6  $lower_body $lower_drain $lower_source $lower_gate
-device trim_p2_a    -25.72 $lower_body $lower_drain $lower_source $lower_gate
-device trim_p3_a    -22.86 $lower_body $lower_drain $lower_source $lower_gate
-device trim_p4_a    -18.04 $lower_body $lower_drain $lower_source $lower_gate
 dummy pair_dummy_1  -9.3   $lower_body left
 device input_p_a    -7.04  $lower_body $lower_drain $lower_source $lower_gate
 device input_p_b    -3.42  $lower_body $lower_drain $lower_source $lower_gate
 device input_n_a     0.4   $lower_body $lower_drain $lower_source $lower_gate
 device input_n_b     4.02  $lower_body $lower_drain $lower_source $lower_gate
 dummy pair_dummy_2   7.64  $lower_body right
-device trim_n4_b     9.9   $lower_body $lower_drain $lower_source $lower_gate
-device trim_n3_b    18.64  $lower_body $lower_drain $lower_source $lower_gate
-device trim_n2_b    23.46  $lower_body $lower_drain $lower_source $lower_gate
-device trim_n1_b    26.32  $lower_body $lower_drain $lower_source $lower_gate
-dummy trim_dummy_2  28.2   $lower_body right
-dummy trim_dummy_3  30.08  $lower_body right
 ptie -33.0 32.1 $lower_tie
 
 set row_tie $upper_tie
-dummy trim_dummy_4  -31.36 $upper_body left
-device trim_n0      -29.48 $upper_body $upper_drain $upper_source $upper_gate
-device trim_n1_a    -27.6  $upper_body $upper_drain $upper_source $upper_gate
-device trim_n2_a    -25.72 $upper_body $upper_drain $upper_source $upper_gate
-device trim_n3_a    -22.86 $upper_body $upper_drain $upper_source $upper_gate
-device trim_n4_a    -18.04 $upper_body $upper_drain $upper_source $upper_gate
 dummy pair_dummy_3  -9.3   $upper_body left
 device input_n_c    -7.04  $upper_body $upper_drain $upper_source $upper_gate
 device input_n_d    -3.42  $upper_body $upper_drain $upper_source $upper_gate
 device input_p_c     0.4   $upper_body $upper_drain $upper_source $upper_gate
 device input_p_d     4.02  $upper_body $upper_drain $upper_source $upper_gate
 dummy pair_dummy_4   7.64  $upper_body right
-device trim_p4_b     9.9   $upper_body $upper_drain $upper_source $upper_gate
-device trim_p3_b    18.64  $upper_body $upper_drain $upper_source $upper_gate
-device trim_p2_b    23.46  $upper_body $upper_drain $upper_source $upper_gate
-device trim_p1_b    26.32  $upper_body $upper_drain $upper_source $upper_gate
-dummy trim_dummy_5  28.2   $upper_body right
-dummy trim_dummy_6  30.08  $upper_body right
 ptie -33.0 32.1 $upper_tie
 
+# trim cells
+# The left side holds segment 0 and half of each other segment, the right side the other halves,
+# each side's largest segment next to the pair. The first cell's second finger is segment 1's, and
+# its gates take straps half a micron nearer the devices, so that they pass segment 0's. Each tile
+# riser couples about 1.3 fF to the next cell's, which falls with it, but the end tiles lack that
+# neighbour, and segment 0's tile at the outer end is the weakest (Design failures, section End
+# tiles of the trim rows).
+set tile_count 0
+tile_cell -30.78 2 {26.5 26.0} {31.6 31.1}
+foreach x {-28.12 -25.46 -22.80 -20.14 -17.48 -14.82 -12.16 9.9 12.56 15.22 17.88 20.54 23.20 25.86} {
+    tile_cell $x 2 {26.5 26.5} {31.6 31.6}
+}
+tile_cell 28.52 1 {26.5} {31.6}
+hstrap m2 -33.5 29.11 15.9
+# The tiles' source strap crosses under the pair to the right side. Joined by a Metal4 track over
+# the foot row, trim foot lay beside segment 4's n gate track and kicked those gates alone by 5 fF.
+hstrap m2 -29.65 29.55 20.9
+
 # half-row drain straps and the pair's gates and tail
-bridge trim_p0 input_p_b D
-bridge input_n_a trim_n1_b D
-bridge trim_n0 input_n_d D
-bridge input_p_c trim_p1_b D
+hstrap m2 -29.65 [lindex [strap_of input_p_b D] 1] $lower_drain
+hstrap m2 [lindex [strap_of input_n_a D] 0] 29.65 $lower_drain
+hstrap m2 -29.65 [lindex [strap_of input_n_d D] 1] $upper_drain
+hstrap m2 [lindex [strap_of input_p_c D] 0] 29.65 $upper_drain
 bridge input_p_a input_n_b S
 bridge input_n_c input_p_d S
 bridge input_p_a input_p_b G
@@ -726,35 +725,6 @@ vstrap m3 -1.2 [expr {$upper_gate - 0.4}] 32.4
 track 32.4 -1.2 1.7
 pin inp m3 -1.7 28.5
 pin inn m3 1.7 28.5
-
-# segment tail risers, one a column, through both rows
-tap trim_p0 S -29.2
-tap trim_n0 S -29.2
-vstrap m3 -29.2 10.6 $upper_source
-tap trim_p1_a S -27.3
-tap trim_n1_a S -27.3
-vstrap m3 -27.3 10.6 $upper_source
-tap trim_n1_b S 27.3
-tap trim_p1_b S 27.3
-vstrap m3 27.3 10.6 $upper_source
-tap trim_p2_a S -24.25
-tap trim_n2_a S -24.25
-vstrap m3 -24.25 10.6 $upper_source
-tap trim_n2_b S 24.25
-tap trim_p2_b S 24.25
-vstrap m3 24.25 10.6 $upper_source
-tap trim_p3_a S -22.5
-tap trim_n3_a S -22.5
-vstrap m3 -22.5 10.6 $upper_source
-tap trim_n3_b S 22.5
-tap trim_p3_b S 22.5
-vstrap m3 22.5 10.6 $upper_source
-tap trim_p4_a S -14.0
-tap trim_n4_a S -14.0
-vstrap m3 -14.0 6.3 $upper_source
-tap trim_n4_b S 14.0
-tap trim_p4_b S 14.0
-vstrap m3 14.0 6.3 $upper_source
 
 # main tail up to both rows of the pair
 tap tail_a D -7.0
@@ -1046,54 +1016,43 @@ pin trim0 m3 61.08 27.0
 pin trim5 m3 65.14 33.0
 
 # trim gate lines
-# Each segment's gates drop from their columns to one Metal4 track over the foot row, which joins
-# the two sides and runs on to the switch column. A side's p and n risers swap places in the mirror.
-tap trim_p4_a G -16.0
-tap trim_p4_b G 12.0
-vstrap m3 -16.0 3.25 $lower_gate
-vstrap m3 12.0 3.25 $upper_gate
-track 3.25 -16.0 12.0 43.38
-tap trim_n4_a G -12.0
-tap trim_n4_b G 16.0
-vstrap m3 -12.0 3.75 $upper_gate
-vstrap m3 16.0 3.75 $lower_gate
-track 3.75 -12.0 16.0 62.74
-tap trim_p3_a G -21.5
-tap trim_p3_b G 19.9
-vstrap m3 -21.5 2.25 $lower_gate
-vstrap m3 19.9 2.25 $upper_gate
-track 2.25 -21.5 19.9 39.3
-tap trim_n3_a G -19.9
-tap trim_n3_b G 21.5
-vstrap m3 -19.9 2.75 $upper_gate
-vstrap m3 21.5 2.75 $lower_gate
-track 2.75 -19.9 21.5 50.5
-tap trim_p2_a G -25.25
-tap trim_p2_b G 24.75
-vstrap m3 -25.25 1.25 $lower_gate
-vstrap m3 24.75 1.25 $upper_gate
-track 1.25 -25.25 24.75 59.66
-tap trim_n2_a G -24.75
-tap trim_n2_b G 25.25
-vstrap m3 -24.75 1.75 $upper_gate
-vstrap m3 25.25 1.75 $lower_gate
-track 1.75 -24.75 25.25 66.78
-tap trim_p1_a G -26.8
-tap trim_p1_b G 26.3
-vstrap m3 -26.8 0.25 $lower_gate
-vstrap m3 26.3 0.25 $upper_gate
-track 0.25 -26.8 26.3 58.64
-tap trim_n1_a G -26.3
-tap trim_n1_b G 26.8
-vstrap m3 -26.3 0.75 $upper_gate
-vstrap m3 26.8 0.75 $lower_gate
-track 0.75 -26.3 26.8 65.1
-tap trim_p0 G -28.7
-vstrap m3 -28.7 -0.75 $lower_gate
-track -0.75 -28.7 68.29
-tap trim_n0 G -28.2
-vstrap m3 -28.2 -0.25 $upper_gate
-track -0.25 -28.2 72.35
+# Each segment's gates join on Metal2 along its cells in each pair row and drop on Metal3, between
+# the tile risers, to one Metal4 track over the foot row, which joins the two sides and runs on to
+# the switch column. The p units lie in the lower row on the left and in the upper row on the right.
+# A riser in a cell's middle lies as near one of the cell's tile risers as its partner lies to the
+# other, so the p and n gates of a segment pick up the same kick from the tiles. Segment 0's risers
+# therefore take the middle of the first cell, and segment 1 rises beside the end tile on each
+# side, its n gates on the left and its p gates on the right, so that its two kicks match. From a
+# riser beside its own end tile, segment 0's p gates took 1.3 fF of that tile against 0.1 fF on
+# its n gates.
+segment_gates 26.5 -16.65 3.25 -19.5 -18.52 -16.84 -15.86 -14.18 -13.2 -11.52 -10.54
+segment_gates 31.6 13.39 3.25 10.54 11.52 13.2 14.18 15.86 16.84 18.52 19.5
+track 3.25 -16.65 13.39 43.38
+segment_gates 31.6 -16.05 3.75 -19.5 -18.52 -16.84 -15.86 -14.18 -13.2 -11.52 -10.54
+segment_gates 26.5 13.99 3.75 10.54 11.52 13.2 14.18 15.86 16.84 18.52 19.5
+track 3.75 -16.05 13.99 62.74
+segment_gates 26.5 -24.63 2.25 -24.82 -23.84 -22.16 -21.18
+segment_gates 31.6 21.37 2.25 21.18 22.16 23.84 24.82
+track 2.25 -24.63 21.37 39.3
+segment_gates 31.6 -24.03 2.75 -24.82 -23.84 -22.16 -21.18
+segment_gates 26.5 21.97 2.75 21.18 22.16 23.84 24.82
+track 2.75 -24.03 21.97 50.5
+segment_gates 26.5 -27.29 1.25 -27.48 -26.5
+segment_gates 31.6 26.69 1.25 26.5 27.48
+track 1.25 -27.29 26.69 59.66
+segment_gates 31.6 -26.69 1.75 -27.48 -26.5
+segment_gates 26.5 27.29 1.75 26.5 27.48
+track 1.75 -26.69 27.29 66.78
+segment_gates 26.0 -31.55 0.25 -29.16
+segment_gates 31.6 29.14 0.25 29.16 29.9
+track 0.25 -31.55 29.14 58.64
+segment_gates 31.1 -31.1 0.75 -29.16
+segment_gates 26.5 29.6 0.75 29.16 29.9
+track 0.75 -31.1 29.6 65.1
+segment_gates 26.5 -29.95 -0.75 -30.45 -30.14
+track -0.75 -29.95 68.29
+segment_gates 31.6 -29.35 -0.25 -30.14
+track -0.25 -29.35 72.35
 
 # level divider
 # A column of long bars right of the switch column, from vref at the top of its first bar down to

@@ -22,8 +22,10 @@ Full scale is 1.8 Vpp differential with VREF = 0.9 V, so 1 LSB is 1.758 mV.
 ## Trim
 
 The trim pair has 1, 2, 4, 8 and 16 units a side, each unit a 0.3 x 0.6 um device at W/L 0.5, a
-seventy-second of the input pair's W/L. Each segment has a tail of its own, sized as its units and
-clocked by one shared foot, so that setting one segment does not take current from the others. A
+seventy-second of the input pair's W/L. The units are drawn as 31 like tiles, each a tail finger
+with one unit on each side on a tail node of its own, and segment k is 2^k tiles joined by its
+gate lines. All tails are clocked by one shared foot, so that setting one segment does not take
+current from the others. A
 segment whose bit is 0 has both gates at the middle tap of the divider (0.600 V). A set segment has
 one gate at the upper tap and the other at the lower tap, 105 mV apart, in the order that TRIM5
 picks, through 32 um transmission gates on the shift lines. Each step is therefore that level
@@ -62,8 +64,9 @@ time at slow and cold.
 The comparator and its trim pair are drawn by layout/comparator.tcl from the kit's Magic device
 generators as a hand floorplan. Each device group sits at coordinates written in the script and
 each net is drawn as a few straps. The core is mirror-symmetric about one vertical axis. The input
-pair is a two-by-two common centroid of four-finger quarters with dummies, the trim halves carry on
-outwards in the same two rows, the tails and feet lie below, and the precharge devices and the
+pair is a two-by-two common centroid of four-finger quarters with dummies, the trim's unit cells
+carry on outwards in the same two rows over a row of the tiles' tail fingers, the input pair's tails
+and the feet lie below, and the precharge devices and the
 second stage lie directly above the pair. The switch column and the divider sit at one side, and
 the four MIM capacitors lie over the devices on Metal5 to TopMetal1. Every row has its own tie.
 
@@ -76,21 +79,22 @@ merges parallel fingers back into the schematic's multi-finger devices
 extracted capacitor. `make extract` then prints the block's wiring budgets from that netlist
 (layout/wiring.py), and signoff/comparator.toml holds them as rows of the project's own.
 
-| Figure of the drawn block, whole run (extracted) | Budget | Drawn |
+| Figure of the drawn block, tiled trim, by-hand run (extracted) | Budget | Drawn |
 |---|---|---|
-| wiring on dip, din | at most 10 fF each | 17.04, 17.20 fF |
-| dip and din difference, no balance stub | at most 0.5 fF | 0.16 fF |
+| wiring on dip, din | at most 10 fF each | 16.31, 16.52 fF |
+| dip and din difference, no balance stub | at most 0.5 fF | 0.21 fF |
 | wiring on outp, outn | at most 5 fF each | 12.20, 12.06 fF |
-| wiring on the tail | at most 15 fF | 38.52 fF |
+| wiring on the tail | at most 15 fF | 37.68 fF |
 | area | at most 3,000 um2 | 6,359 um2 (122.5 x 51.9 um) |
 | aspect ratio | at most 3 | 2.36 |
-| LU.b, farthest N+ point from a tie | at most 20 um | 4.81 um |
+| LU.b, farthest N+ point from a tie | at most 20 um | 5.11 um |
 
 Only the balance and the aspect ratio are met. The core with its rails already spans about
 3,390 um2, because the second stage is 33 um wide and the tail rows carry 84 fingers, and the
 static switches add about 1,060 um2. Meeting the area budget needs a smaller core or smaller shift
 switches, and meeting the wiring budgets needs fewer trim fingers beside the pair, which is a
-change of the circuit. The balance matters more than the totals: a few tenths of a fF between dip
+change of the circuit. The figures come from `signoff sim signoff/comparator.toml latchup wiring`
+on the drawing of 31 like trim tiles. The balance matters more than the totals: a few tenths of a fF between dip
 and din, or between outp and outn, made the extracted comparator decide the same way at +1 and
 -1 mV.
 
@@ -158,12 +162,15 @@ the reset state.
 
 The drawn comparator passes the kit's DRC with no error and matches its schematic in LVS, and its
 wiring and area rows are given under Layout. The six planted faults are short_pair_tail (the input
-pair's tail drawn with two fingers, for decision_time), short_trim_tail (segment 4's tail with two
-fingers, for trim_range), small_boost_capacitor (for sndr), window_restore_sense (for logic_bench),
-sampler_top_plate_floating (the sampler's reset PMOS left out, for start) and
-pair_source_on_trim_tail (for LVS), and the whole run caught all six: the decision took 3.07 to
-3.10 ns at every corner, the span fell to 18.7 to 19.3 mV, the SNDR to 15.2 to 15.6 dB, the
-controller's bench failed 2,075 cases, both starts failed at every corner, and LVS failed.
+pair's tail drawn with two fingers, for decision_time), short_trim_foot (the tiles' shared foot
+drawn with one finger in place of nine, for trim_range), small_boost_capacitor (for sndr),
+window_restore_sense (for logic_bench), sampler_top_plate_floating (the sampler's reset PMOS left
+out, for start) and pair_source_on_trim_tail (a quarter of the pair on a tile's tail node, for
+LVS). In the whole run at d9aca1a the decision took 3.07 to 3.10 ns at every corner with
+short_pair_tail, the SNDR fell to 15.2 to 15.6 dB, the controller's bench failed 2,075 cases, both
+starts failed at every corner, and LVS failed. short_trim_foot took the place of a fault on
+segment 4's own tail when the tiles did away with it, and cut the span to 10.6 mV at tt_1v20_27c
+in a by-hand run.
 
 ## Mismatch
 
