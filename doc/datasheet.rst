@@ -304,9 +304,9 @@ inputs with that code on the same die, and prints channel_offset_mv, the input a
 best-fit line of the sixteen codes crosses code 511.5. A row of the project's own holds it within
 ±1.5 mV at every corner. The sampler's switch adds about 13 µV of mismatch on the 3.2 pF array,
 so the channel offset follows the comparator's held flip points at 0.600 and 0.573 V, which dc16
-prints beside it. On the six draws it lay within 0.35 mV of the nearer of them.
+prints beside it. On the six draws it lay within 0.37 mV of the nearer of them.
 
-.. list-table:: Offsets after trim (residual_offset by hand on the tiled trim, the rest from the whole run)
+.. list-table:: Offsets after trim (whole run at a788fd6)
    :header-rows: 1
 
    * - Figure
@@ -320,14 +320,14 @@ prints beside it. On the six draws it lay within 0.35 mV of the nearer of them.
      - 0.137 to 1.772 mV
      - extracted
    * - channel_offset_mv, two draws
-     - -0.216 and +0.216 mV
-     - 0.000 and -0.216 mV
-     - -0.539 and -0.323 mV
+     - +0.108 and +0.324 mV
+     - -0.648 and -0.216 mV
+     - -0.431 and -0.323 mV
      - schematic, extracted comparator
    * - trim codes of those draws
-     - 32 and 36
-     - 0 and 35
-     - 33 and 36
+     - 2 and 0
+     - 3 and 0
+     - 2 and 1
      - schematic, extracted comparator
 
 A code that moves by one at one of the sixteen inputs moves the fit's crossing by about 0.11 mV,
@@ -344,7 +344,7 @@ largest gap between the flip points of adjacent codes plus the drift of a code s
 27 C and held at the corner. That bounds the residual of every offset within the range, not only
 of the drawn seeds.
 
-.. list-table:: trim_range (by-hand runs on the tiled drawing, extracted, no mismatch)
+.. list-table:: trim_range (whole run at a788fd6, extracted, no mismatch)
    :header-rows: 1
 
    * - Figure
@@ -376,12 +376,12 @@ of the drawn seeds.
      - 2.66 mV
      - 1.55 mV
    * - CPU time of the run
-     - 9.82 min
-     - 11.74 min
-     - 11.23 min
+     - 10.62 min
+     - 12.55 min
+     - 12.09 min
 
-The figures come from ``signoff sim signoff/chows.toml trim_range`` at the three corners on the
-drawing of 31 like tiles. At ss_1v08_0c segments 1 to 4 shift the flip point by 1.01, 1.02, 1.06
+By-hand ``signoff sim signoff/chows.toml trim_range`` runs on the same drawing read the same
+figures. At ss_1v08_0c segments 1 to 4 shift the flip point by 1.01, 1.02, 1.06
 and 1.06 mV a unit, and segment 0, whose tile ends the left row, by 0.62 and 0.76 mV for the two
 signs, so the carries into magnitudes 8 and 16 are still the largest steps, 1.46 to 1.74 mV (Design
 failures, sections Trim segments with a tail each and End tiles of the trim rows). A code set at
@@ -550,11 +550,11 @@ Results
 -------
 
 The table and this section's figures come from one whole run of ``.ci/run``, both configurations,
-in a clean clone with an empty HOME at the commit whose samplers hold their top plates at VREF in
-reset (commit d9aca1a, whose run the README's section CPU describes). The figures in the sections
-above come from the whole run at commit aa28c48, before the samplers took RST_N, where they name no
-other run. The comparator and trim rows read the same figures in both runs, and the converter's
-rows moved by less than 0.1 LSB of linearity, 0.03 % of gain and 0.22 mV of channel offset. Figures
+in a clean clone with an empty HOME at the commit that draws the trim as 31 like tiles (commit
+a788fd6, whose run the README's section CPU describes). The figures of the trim and the offsets in
+the sections above come from the same run or from by-hand runs on the same drawing, which read the
+same. The other figures in the sections above come from the whole run at commit aa28c48, before the
+samplers took RST_N and before the tiles, where they name no other run. Figures
 of the comparator and its trim come from its extracted layout, the converter figures from the
 schematic with the extracted comparator in it, and the model's from the model with block figures
 that the model bench simulated at the same corner. A limit is the specification's unless the row
@@ -579,15 +579,15 @@ mismatch draws gives the range over them.
      - schematic, extracted comparator
    * - dc_linearity, the same after the production trim, two draws a corner
      - at most 2 LSB
-     - 0.493 LSB
-     - 0.456 to 0.503 LSB
-     - 0.515 to 0.607 LSB
+     - 0.468 LSB
+     - 0.456 to 0.485 LSB
+     - 0.497 LSB
      - schematic, extracted comparator
    * - gain_error, gain error, two draws a corner
      - reported
-     - 1.824 %
-     - 1.686 to 1.716 %
-     - 1.889 to 1.951 %
+     - 1.778 to 1.787 %
+     - 1.716 %
+     - 1.905 to 1.926 %
      - schematic, extracted comparator
    * - model_agreement, sixteen DC codes, model against transistors, two draws a corner
      - at most 1 LSB
@@ -597,9 +597,9 @@ mismatch draws gives the range over them.
      - model and schematic
    * - channel_offset, input at which the fit crosses code 511.5, two draws a corner (own row)
      - within ±1.5 mV
-     - -0.324 and +0.324 mV
-     - +0.216 and -0.324 mV
-     - -0.539 and -0.216 mV
+     - +0.108 and +0.324 mV
+     - -0.648 and -0.216 mV
+     - -0.431 and -0.323 mV
      - schematic, extracted comparator
    * - gate_level_tt, kit-cell controller against RTL, three DC inputs
      - at most 1 LSB
@@ -609,49 +609,49 @@ mismatch draws gives the range over them.
      - schematic, extracted comparator
    * - power, VDD with the controller
      - at most 300 µW
-     - 180.4 µW
+     - 180.6 µW
      - 
      - 
      - schematic, extracted comparator
    * - residual_offset, held code, worst of 20 seeds
      - at most 1.5 mV
-     - 0.046 to 0.655 mV
-     - 0.025 to 0.879 mV
-     - 0.086 to 2.707 mV
+     - 0.036 to 0.543 mV
+     - 0.066 to 0.990 mV
+     - 0.137 to 1.772 mV
      - extracted
    * - residual_offset_stretch, the same
      - at most 0.75 mV
-     - 0.046 to 0.655 mV
-     - 0.025 to 0.879 mV
-     - 0.086 to 2.707 mV
+     - 0.036 to 0.543 mV
+     - 0.066 to 0.990 mV
+     - 0.137 to 1.772 mV
      - extracted
    * - offset_before_trim, 20 seeds
      - reported
-     - -5.945 to 6.425 mV
-     - -5.127 to 5.47 mV
-     - -6.122 to 8.183 mV
+     - -2.705 to 7.378 mV
+     - -2.419 to 6.429 mV
+     - -3.938 to 8.405 mV
      - extracted
    * - trim_range, smaller span
      - at least 30 mV
-     - 34.05 mV
-     - 34.63 mV
-     - 33.45 mV
+     - 32.41 mV
+     - 32.64 mV
+     - 31.88 mV
      - extracted
    * - worst_residual, half the largest gap plus the held code's drift (own row)
      - at most 1.5 mV
-     - 2.767 mV
-     - 3.895 mV
-     - 2.695 mV
+     - 1.852 mV
+     - 2.660 mV
+     - 1.549 mV
      - extracted
    * - decision_time, at 1 mV, lgcp_1 clock and the controller's load
      - at most 2 ns
-     - 1.147 ns
-     - 1.950 ns
-     - 0.833 ns
+     - 1.176 ns
+     - 1.971 ns
+     - 0.848 ns
      - extracted
    * - dnl, worst of 200 DAC instances
      - at most 0.8 LSB
-     - 0.365 to 0.516 LSB
+     - 0.374 to 0.492 LSB
      - 
      - 
      - model
@@ -664,13 +664,13 @@ mismatch draws gives the range over them.
    * - sndr, at 4.9 MHz, worst of 200 instances
      - at least 57 dB
      - 
-     - 60.38 to 60.62 dB
+     - 60.52 to 60.62 dB
      - 
      - model
    * - sndr_stretch, the same
      - at least 59 dB
      - 
-     - 60.38 to 60.62 dB
+     - 60.52 to 60.62 dB
      - 
      - model
    * - logic_bench, failed cases
@@ -722,11 +722,11 @@ mismatch draws gives the range over them.
      - 0
      - schematic, extracted comparator
 
-The gates bench draws 180.4 µW from VDD at tt_1v20_27c with the kit-cell controller, and 32.0 µW
+The gates bench draws 180.6 µW from VDD at tt_1v20_27c with the kit-cell controller, and 32.0 µW
 from VREF, which feeds the drivers' last stage, the trim divider and the comparator's tail bias
 (schematic with the extracted comparator, whole run). With the worst model SNDR at ss_1v08_0c,
-60.38 dB or 9.74 effective bits, the Walden figure of merit P/(2^ENOB x fs) is 21.1 fJ a
-conversion step on VDD alone and 24.9 fJ with VREF. residual_offset is missed by one die at
+60.52 dB or 9.76 effective bits, the Walden figure of merit P/(2^ENOB x fs) is 20.8 fJ a
+conversion step on VDD alone and 24.5 fJ with VREF. residual_offset is missed by one die at
 ff_1v32_85c, and worst_residual and sampler_stress are rows of the project's own that are missed
 (section What is not met).
 
@@ -760,8 +760,7 @@ The sign-off's pending list names every open item with its figure. At the whole 
 the following.
 
 * worst_residual, a row of the project's own, reads 1.85, 2.66 and 1.55 mV at tt_1v20_27c,
-  ss_1v08_0c and ff_1v32_85c against 1.5 mV on the tiled trim (by-hand runs, section Trim
-  characteristic). Segment 0's tile ends the left row and is weaker than the others, so the 7 to 8
+  ss_1v08_0c and ff_1v32_85c against 1.5 mV on the tiled trim (section Trim characteristic). Segment 0's tile ends the left row and is weaker than the others, so the 7 to 8
   carry is 1.67 to 1.74 mV, and a code set at 1.2 V and 27 C drifts up to 1.79 mV when held at
   ss_1v08_0c.
 * The drawn comparator misses its wiring budgets on dip and din (16.3 and 16.5 fF against 10 fF),
@@ -772,10 +771,9 @@ the following.
   three recorded attempts, and 1.3386 V at ss_1v32_0c and 1.3222 V at ff_1v32_0c among the
   crossings (Design failures, section Sampler stress after three more attempts).
 * residual_offset reads 1.772 mV at ff_1v32_85c on one die of 20 against 1.5 mV, and at most
-  1.305 mV on the other 59 draws of the three corners (by-hand ``signoff sim`` of the trim bench
-  with 20 draws at each corner, tiled trim). That die's offset before trim, 8.41 mV, falls in the
+  1.305 mV on the other 59 draws of the three corners (whole run at a788fd6, tiled trim). That die's offset before trim, 8.41 mV, falls in the
   7 to 8 carry, whose codes flip at -1.14 and +1.48 mV in production, and the code kept flips at
   -1.77 mV when held at 1.32 V and 85 C. This is the gap that worst_residual bounds. Before the
   tiles the worst die read 2.707 mV.
 * residual_offset_stretch is a stretch row and gates nothing. 10 of the 60 residuals lie above
-  0.75 mV in that run.
+  0.75 mV (Results).

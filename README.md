@@ -79,7 +79,7 @@ merges parallel fingers back into the schematic's multi-finger devices
 extracted capacitor. `make extract` then prints the block's wiring budgets from that netlist
 (layout/wiring.py), and signoff/comparator.toml holds them as rows of the project's own.
 
-| Figure of the drawn block, tiled trim, by-hand run (extracted) | Budget | Drawn |
+| Figure of the drawn block, whole run (extracted) | Budget | Drawn |
 |---|---|---|
 | wiring on dip, din | at most 10 fF each | 16.31, 16.52 fF |
 | dip and din difference, no balance stub | at most 0.5 fF | 0.21 fF |
@@ -93,16 +93,15 @@ Only the balance and the aspect ratio are met. The core with its rails already s
 3,390 um2, because the second stage is 33 um wide and the tail rows carry 84 fingers, and the
 static switches add about 1,060 um2. Meeting the area budget needs a smaller core or smaller shift
 switches, and meeting the wiring budgets needs fewer trim fingers beside the pair, which is a
-change of the circuit. The figures come from `signoff sim signoff/comparator.toml latchup wiring`
-on the drawing of 31 like trim tiles. The balance matters more than the totals: a few tenths of a fF between dip
+change of the circuit. The balance matters more than the totals: a few tenths of a fF between dip
 and din, or between outp and outn, made the extracted comparator decide the same way at +1 and
 -1 mV.
 
 ## Results
 
 The figures below come from one whole run of `.ci/run` (both configurations, `make check`) in a
-clean clone of this tree with an empty HOME, at the commit whose samplers hold their top plates at
-VREF in reset (commit d9aca1a, whose run is described under CPU). Figures of the comparator and its trim come from its
+clean clone of this tree with an empty HOME, at the commit that draws the trim as 31 like tiles
+(commit a788fd6, whose run is described under CPU). Figures of the comparator and its trim come from its
 extracted layout, the converter figures from the schematic with the extracted comparator in it,
 and the model rows from the model with block figures simulated at the same corner. A row with
 mismatch gives the range over its draws. A blank cell is a corner at which the row is not held.
@@ -110,22 +109,22 @@ mismatch gives the range over its draws. A blank cell is a corner at which the r
 | Row | Limit | tt_1v20_27c | ss_1v08_0c | ff_1v32_85c | Source |
 |---|---|---|---|---|---|
 | conversion_tt, sixteen DC inputs untrimmed, distance from the best-fit line | at most 2 LSB | 0.497 LSB |  |  | schematic, extracted comparator |
-| dc_linearity, the same after the production trim, two draws a corner | at most 2 LSB | 0.493 LSB | 0.456 to 0.503 LSB | 0.515 to 0.607 LSB | schematic, extracted comparator |
-| gain_error, gain error, two draws a corner | reported | 1.824 % | 1.686 to 1.716 % | 1.889 to 1.951 % | schematic, extracted comparator |
+| dc_linearity, the same after the production trim, two draws a corner | at most 2 LSB | 0.468 LSB | 0.456 to 0.485 LSB | 0.497 LSB | schematic, extracted comparator |
+| gain_error, gain error, two draws a corner | reported | 1.778 to 1.787 % | 1.716 % | 1.905 to 1.926 % | schematic, extracted comparator |
 | model_agreement, sixteen DC codes, model against transistors, two draws a corner | at most 1 LSB | 1 LSB | 1 LSB | 1 LSB | model and schematic |
-| channel_offset, input at which the fit crosses code 511.5, two draws a corner (own row) | within ±1.5 mV | -0.324 and +0.324 mV | +0.216 and -0.324 mV | -0.539 and -0.216 mV | schematic, extracted comparator |
+| channel_offset, input at which the fit crosses code 511.5, two draws a corner (own row) | within ±1.5 mV | +0.108 and +0.324 mV | -0.648 and -0.216 mV | -0.431 and -0.323 mV | schematic, extracted comparator |
 | gate_level_tt, kit-cell controller against RTL, three DC inputs | at most 1 LSB | 0 LSB |  |  | schematic, extracted comparator |
-| power, VDD with the controller | at most 300 uW | 180.4 uW |  |  | schematic, extracted comparator |
-| residual_offset, held code, worst of 20 seeds | at most 1.5 mV | 0.046 to 0.655 mV | 0.025 to 0.879 mV | 0.086 to 2.707 mV | extracted |
-| residual_offset_stretch, the same | at most 0.75 mV | 0.046 to 0.655 mV | 0.025 to 0.879 mV | 0.086 to 2.707 mV | extracted |
-| offset_before_trim, 20 seeds | reported | -5.945 to 6.425 mV | -5.127 to 5.47 mV | -6.122 to 8.183 mV | extracted |
-| trim_range, smaller span | at least 30 mV | 34.05 mV | 34.63 mV | 33.45 mV | extracted |
-| worst_residual, half the largest gap plus the held code's drift (own row) | at most 1.5 mV | 2.767 mV | 3.895 mV | 2.695 mV | extracted |
-| decision_time, at 1 mV, lgcp_1 clock and the controller's load | at most 2 ns | 1.147 ns | 1.950 ns | 0.833 ns | extracted |
-| dnl, worst of 200 DAC instances | at most 0.8 LSB | 0.365 to 0.516 LSB |  |  | model |
+| power, VDD with the controller | at most 300 uW | 180.6 uW |  |  | schematic, extracted comparator |
+| residual_offset, held code, worst of 20 seeds | at most 1.5 mV | 0.036 to 0.543 mV | 0.066 to 0.990 mV | 0.137 to 1.772 mV | extracted |
+| residual_offset_stretch, the same | at most 0.75 mV | 0.036 to 0.543 mV | 0.066 to 0.990 mV | 0.137 to 1.772 mV | extracted |
+| offset_before_trim, 20 seeds | reported | -2.705 to 7.378 mV | -2.419 to 6.429 mV | -3.938 to 8.405 mV | extracted |
+| trim_range, smaller span | at least 30 mV | 32.41 mV | 32.64 mV | 31.88 mV | extracted |
+| worst_residual, half the largest gap plus the held code's drift (own row) | at most 1.5 mV | 1.852 mV | 2.660 mV | 1.549 mV | extracted |
+| decision_time, at 1 mV, lgcp_1 clock and the controller's load | at most 2 ns | 1.176 ns | 1.971 ns | 0.848 ns | extracted |
+| dnl, worst of 200 DAC instances | at most 0.8 LSB | 0.374 to 0.492 LSB |  |  | model |
 | missing_codes, the same instances | 0 | 0 |  |  | model |
-| sndr, at 4.9 MHz, worst of 200 instances | at least 57 dB |  | 60.38 to 60.62 dB |  | model |
-| sndr_stretch, the same | at least 59 dB |  | 60.38 to 60.62 dB |  | model |
+| sndr, at 4.9 MHz, worst of 200 instances | at least 57 dB |  | 60.52 to 60.62 dB |  | model |
+| sndr_stretch, the same | at least 59 dB |  | 60.52 to 60.62 dB |  | model |
 | logic_bench, failed cases | 0 | 0 |  |  | RTL in Icarus |
 | logic_reset, unknown output bits after 25 resets | 0 | 0 |  |  | RTL in Icarus |
 | flow_violations, routing and DRC markers | 0 | 0 |  |  | routed controller |
@@ -136,28 +135,28 @@ mismatch gives the range over its draws. A blank cell is a corner at which the r
 | start, failed starts at time zero at +0.9 and -0.9 V (own row) | none | 0 | 0 | 0 | schematic, extracted comparator |
 
 Three rows are missed, and signoff/pending lists each with its figure. residual_offset is missed
-at ff_1v32_85c by one die of 20 (2.707 mV), whose offset before trim of 8.18 mV falls in the 7 to
-8 carry of the drawn trim. worst_residual, a row of the project's own, shows the same carries at
-every corner. sampler_stress, a row of the project's own, is missed after three recorded attempts.
-The 20 draws of the trim bench are other dies than in earlier runs, because the comparator is now
-the first device that the trim deck reads, so the residual_offset row was met before only by
-where those seeds fell. residual_offset_stretch gates nothing, and 9 of its 60 residuals lie above
-0.75 mV.
+at ff_1v32_85c by one die of 20 (1.772 mV), whose offset before trim of 8.41 mV falls in the 7 to
+8 carry, the largest step of the tiled trim. worst_residual, a row of the project's own, is missed
+at every corner by that carry and by the drift of a held code at ss_1v08_0c. sampler_stress, a row
+of the project's own, is missed after three recorded attempts. residual_offset_stretch gates
+nothing, and 10 of its 60 residuals lie above 0.75 mV. Before the trim was drawn as tiles the
+worst die read 2.707 mV and worst_residual 2.77 to 3.90 mV.
 
-The channel offset of the trimmed converter stays within ±0.54 mV on all six draws, and within a
-few tenths of a millivolt of the comparator's held flip points, which dc16 prints beside it. dc16
-set trim codes 32 and 36 at tt_1v20_27c, 0 and 35 at ss_1v08_0c, and 33 and 36 at ff_1v32_85c
-(code 32 is the sign bit alone, which trims nothing), each in 66 to 73 decisions. The gates bench
-also drew 32.0 uW from VREF at typical, so with the worst model SNDR at ss_1v08_0c (60.38 dB) the
-Walden figure of merit is 21.1 fJ a conversion step on VDD alone and 24.9 fJ with VREF.
+The channel offset of the trimmed converter stays within ±0.65 mV on all six draws. dc16 set trim
+codes 2 and 0 at tt_1v20_27c, 3 and 0 at ss_1v08_0c, and 2 and 1 at ff_1v32_85c, each in 66 to 68
+decisions. The gates bench also drew 32.0 uW from VREF at typical, so with the worst model SNDR at
+ss_1v08_0c (60.52 dB) the Walden figure of merit is 20.8 fJ a conversion step on VDD alone and
+24.5 fJ with VREF.
 
 RST_N now holds the samplers as well as the controller: while it is low each switch holds and a
 small PMOS holds its top plate at VREF, so every node of the converter has one DC state. The start
 bench, a row of the project's own, starts the converter at time zero with RST_N low and the inputs
 at +0.9 and then -0.9 V. Every start found its operating point directly and read 1023 or 0 from its
-first conversion on, at the three corners in this run and at the six crossings by hand. The
-power_up bench found its operating point directly too, and its first conversion after each ramp
-already read the settled code, which no row holds. The datasheet's section Start and reset gives
+first conversion on, at the three corners in this run, and at the six crossings by hand before the
+trim was drawn as tiles. The power_up bench, which starts from supplies at 0 V, found its operating
+point at tt_1v20_27c in this run only through ngspice's transient fallback, where it had found it
+directly before the tiles; its row reads 0 LSB at every corner, and no row holds how its
+operating point is found. The datasheet's section Start and reset gives
 the reset state.
 
 The drawn comparator passes the kit's DRC with no error and matches its schematic in LVS, and its
@@ -166,11 +165,10 @@ pair's tail drawn with two fingers, for decision_time), short_trim_foot (the til
 drawn with one finger in place of nine, for trim_range), small_boost_capacitor (for sndr),
 window_restore_sense (for logic_bench), sampler_top_plate_floating (the sampler's reset PMOS left
 out, for start) and pair_source_on_trim_tail (a quarter of the pair on a tile's tail node, for
-LVS). In the whole run at d9aca1a the decision took 3.07 to 3.10 ns at every corner with
-short_pair_tail, the SNDR fell to 15.2 to 15.6 dB, the controller's bench failed 2,075 cases, both
-starts failed at every corner, and LVS failed. short_trim_foot took the place of a fault on
-segment 4's own tail when the tiles did away with it, and cut the span to 10.6 mV at tt_1v20_27c
-in a by-hand run.
+LVS). The whole run caught all six: the decision took 2.57 to 3.10 ns, the span fell to 10.3 to
+10.6 mV, the SNDR to 15.4 to 15.6 dB, the controller's bench failed 2,075 cases, both starts
+failed at every corner, and LVS failed. short_trim_foot took the place of a fault on segment 4's
+own tail when the tiles did away with it.
 
 ## Mismatch
 
@@ -188,19 +186,21 @@ trim_range, model and flow benches print their own CPU time.
 
 | Bench | Runs in CI | Simulated per run | Time per run | Plan's budget |
 |---|---|---|---|---|
-| convert | 1 | 1.7 us | 14 min wall | 13 min |
-| dc16 | 6 | the production trim, the model's block runs, then 1.7 us | 18 to 19 min wall | 14 min |
-| gates | 1 | 0.4 us with RTL, then 0.4 us with kit cells | 23 min wall | 23 min |
-| trim | 60 | 1.61, 1.74 and 1.76 us of extracted comparator in one ngspice process, the means at tt, ss and ff | 3.89, 4.34 and 4.42 CPU min, the means at tt, ss and ff | 2 min |
-| trim_range | 3, and 3 under the trim fault | 4.1 us | 10.0, 10.9 and 8.8 CPU min | 3.5 min |
-| model | 6, and 3 under the model fault | matching, step, sampler, regeneration, .noise and the production trim, then the model | 8.8 to 10.0 CPU min | 2 min |
+| convert | 1 | 1.7 us | 15 min wall | 13 min |
+| dc16 | 6 | the production trim, the model's block runs, then 1.7 us | 19 to 21 min wall | 14 min |
+| gates | 1 | 0.4 us with RTL, then 0.4 us with kit cells | 21 min wall | 23 min |
+| trim | 60 | 1.59, 1.72 and 1.72 us of extracted comparator in one ngspice process, the means at tt, ss and ff | 4.85, 5.33 and 5.26 CPU min, the means at tt, ss and ff | 2 min |
+| trim_range | 3, and 3 under the trim fault | 3.4 to 3.9 us | 10.6, 12.6 and 12.1 CPU min | 3.5 min |
+| model | 6, and 3 under the model fault | matching, step, sampler, regeneration, .noise and the production trim, then the model | 10.8 to 14.3 CPU min | 2 min |
 | start | 3, and 3 under the start fault | 0.33 us twice, each from its own operating point | 5 min wall | none |
 | flow | 1 | the stock flow on the controller, two corners timed | 1.3 CPU min | 5 min |
 
-A production trim takes 66 to 75 decisions (mean 69.8 over the 60 trim runs) where it took about
-114 with full majorities. The whole `.ci/run` of commit d9aca1a ran the comparator configuration in
-about a minute, the models configuration's rows in 4,046 s and its planted faults in 1,792 s, 5,927
-s in all with every core busy, and ended with exit 0 and both configurations SIGNOFF OPEN. The 35
+A production trim takes 66 to 75 decisions (mean 68.3 over the 60 trim runs) where it took about
+114 with full majorities. The whole `.ci/run` of commit a788fd6 ran the comparator configuration in
+about a minute, the models configuration's rows in 4,904 s and its planted faults in 2,414 s, 7,414
+s in all with every core busy, and ended with exit 0 and both configurations SIGNOFF OPEN. The
+trim, trim_range and model benches took 6 to 43 % more CPU time than at d9aca1a; the tiled trim's
+extracted netlist holds 93 trim devices where the segments had 15. The 35
 minutes that the work aimed at are out of reach with these benches.
 
 ## Use
