@@ -240,14 +240,19 @@ the design yet, and its row says so.
      - serious
      - The trim is to be drawn as 31 identical unit tiles, each with its own tail finger and short
        tail node, grouped into segments by metal alone.
-     - The trim's redrawing, not built yet: the one-segment bench and worst_residual at every
-       corner, which stays in signoff/pending.
+     - Drawn as 31 like tiles at a788fd6. In that whole run the largest step fell to 1.67 to
+       1.74 mV, but segment 0's tile, which ends the left row, still moved the flip point by only
+       0.62 to 0.76 mV at ss_1v08_0c, so worst_residual stays in signoff/pending (Design
+       failures, section End tiles of the trim rows).
    * - 31
      - A full-trim code set at 1.2 V and 27 C moved 1.85 mV when held at ss_1v08_0c, which alone
        exceeds the residual limit. Most of it is the trim pair's late start in each decision.
      - serious
      - Like units with small tail nodes that start with the input pair.
-     - The trim's redrawing, not built yet: the held code's drift in trim_range and worst_residual.
+     - The tiles are drawn, and the held code's drift still read 1.79 mV at ss_1v08_0c in the whole
+       run at a788fd6. Halving the tile nodes' capacitance by hand did not reduce the change of the
+       full-trim shift between common modes, so the input pair's tail is the next place to look;
+       worst_residual stays in signoff/pending.
    * - 32
      - The drift budget left out the common-mode term. The full-trim shift changes 1.16 mV
        between common modes of 0.600 and 0.573 V at ss_1v08_0c, because the input pair's gm
