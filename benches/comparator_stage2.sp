@@ -38,7 +38,7 @@ vforce_p xforced.dip 0 pwl(0 {vdd} {start} {vdd} {start + ramp} {vdd - 0.9*vdd*(
 vforce_n xforced.din 0 pwl(0 {vdd} {start} {vdd} {start + ramp} {vdd - 0.9*vdd*(1 - imbalance/2)})
 xforced inp inn clk trim5 trim4 trim3 trim2 trim1 trim0 forced_dec vref vdd 0 comparator
 
-.options method=gear reltol=1e-4
+.options klu reltol=1e-4
 .save v(clk) v(vdd) v(xcomparator.dip) v(xcomparator.din) v(xcomparator.outp) v(xcomparator.outn)
 + v(xforced.outp) v(xforced.outn)
 .tran 5p 14n 0 5p

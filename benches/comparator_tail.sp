@@ -32,7 +32,7 @@ xtop_plate_p inp 0 cap_cmim w=46e-6 l=46e-6
 xtop_plate_n inn 0 cap_cmim w=46e-6 l=46e-6
 xcomparator inp inn clk trim5 trim4 trim3 trim2 trim1 trim0 dec vref vdd 0 comparator
 
-.options method=gear reltol=1e-4
+.options klu reltol=1e-4
 .save v(clk) v(vdd) v(xcomparator.outp) v(xcomparator.outn)
 + @n.xcomparator.xtail.nsg13_lv_nmos[ids] @n.xcomparator.xtrim_tail.nsg13_lv_nmos[ids]
 .tran 5p 63n 0 5p

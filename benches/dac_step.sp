@@ -1,6 +1,6 @@
 dac step: one side of sampler, capacitor DAC and drivers
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.options method=gear reltol=1e-4
+.options klu reltol=1e-4
 
 * supplies
 vsampler vdd_sampler 0 {vdd}

@@ -53,7 +53,7 @@ xdec_nand nand_out bench dec bench 0 sg13g2_nand2_1
 xdec_nor nor_out dec bench bench 0 sg13g2_nor2b_1
 xdec_wire dec 0 cparasitic c=8f
 
-.options method=gear reltol=1e-4
+.options klu reltol=1e-4
 .save v(clk) v(dec) v(vdd) i(vdd) v(inp) v(inn)
 .tran 5p 66n 0 5p
 

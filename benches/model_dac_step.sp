@@ -1,7 +1,7 @@
 model dac step: window step of the 256 capacitors in the converter's front end, sampler in hold
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/cells/chows_core.spice
-.options method=gear reltol=1e-4
+.options klu reltol=1e-4
 
 * step timing
 * CLKS falls at 45 ns. The driver inputs move 6.6 ns later, as in the converter, where they follow

@@ -1,7 +1,7 @@
 model sampler: both samplers of the converter's front end on a sine, held values at each sampling instant
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/cells/chows_core.spice
-.options method=gear reltol=1e-4
+.options klu reltol=1e-4
 
 * The command bench sets frequency, amplitude (differential peak), period and count. Its period
 * lets count samples fall at evenly spaced phases of the sine, coherent equivalent-time sampling,

@@ -1,6 +1,6 @@
 sampler stress: gate oxide voltages of one sampler under full-scale steps at track start
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.options method=gear reltol=1e-4
+.options klu reltol=1e-4
 
 * supplies
 vsampler vdd_sampler 0 {vdd}

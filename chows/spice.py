@@ -37,7 +37,7 @@ BENCH = """* comparator under trim, inputs tied about the common mode
 xdut inp inn clk trim5 trim4 trim3 trim2 trim1 trim0 dec vref vdd 0 comparator
 
 .param t5=0 t4=0 t3=0 t2=0 t1=0 t0=0
-.options method=gear reltol=1e-4
+.options klu reltol=1e-4
 
 vdd vdd 0 {{vdd}}
 vbench bench 0 {{vdd}}

@@ -491,3 +491,18 @@ segment 3 and moved segments 0 and 1 inside brought segment 0 to 1.01 mV, but se
 (trim_range at ss_1v08_0c, by hand). That drawing was not kept. The strength a unit of a set
 segment grows with the segment, which like units do not remove, so the next attempt is the
 sub-binary weights of the plan.
+
+Whole run over the CI limit
+---------------------------
+
+The whole `.ci/run` of a788fd6 took 7,414 s on this machine, and the project's CI, which stops at
+7,200 s, ended it during the planted faults. The tiled trim had raised the CPU time of the trim,
+trim_range and model benches by 6 to 43 %. Each planted fault runs its benches one at a time, so
+the model bench's three samples under small_boost_capacitor (2,411 s) and trim_range's three
+corners under short_trim_foot (2,287 s) set the length of that stage. Every bench now solves with
+ngspice's KLU sparse solver and integrates with the trapezoidal rule in place of Gear's. By hand,
+the trim bench at ss_1v08_0c sample 1 took 215 CPU s in place of 314 with the same code, flip
+points and residual, trim_range took 7.5 and 8.8 CPU minutes in place of 10.6 and 12.6 at
+tt_1v20_27c and ss_1v08_0c, and the first 400 ns of the convert deck at tt_1v20_27c took 152 s in
+place of 208 with the same codes. Gear's method had been chosen with the first benches and no run
+had asked for it.
