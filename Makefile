@@ -93,7 +93,7 @@ build/layout/comparator.gds: layout/comparator.tcl layout/extblock.py | build/.s
 # which keeps every extracted capacitor.
 extract: layout
 	signoff extract layout/extract.toml
-	$(PYTHON) layout/merge_fingers.py build/extracted/comparator.spice build/extracted/comparator_merged.spice
+	$(PYTHON) layout/merge_fingers.py build/extracted/comparator.spice cells/comparator.spice build/extracted/comparator_merged.spice
 	$(PYTHON) layout/wiring.py build/extracted/comparator_merged.spice build/layout/comparator.gds
 
 # each block's shortest bench at the crossings of the process, supply, temperature and passive corners, outside CI

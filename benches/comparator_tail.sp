@@ -34,7 +34,7 @@ xcomparator inp inn clk trim5 trim4 trim3 trim2 trim1 trim0 dec vref vdd 0 compa
 
 .options klu reltol=1e-4
 .save v(clk) v(vdd) v(xcomparator.outp) v(xcomparator.outn)
-+ @n.xcomparator.xtail.nsg13_lv_nmos[ids] @n.xcomparator.xtrim_tail.nsg13_lv_nmos[ids]
++ @n.xcomparator.xtail.nsg13_lv_nmos[ids] @n.xcomparator.xtrim_foot.nsg13_lv_nmos[ids]
 .tran 5p 63n 0 5p
 
 .control
@@ -43,7 +43,7 @@ let supply = v(vdd)[0]
 let clk_level = v(clk)/supply
 let outputs = v(xcomparator.outp) + v(xcomparator.outn)
 let input_tail = @n.xcomparator.xtail.nsg13_lv_nmos[ids]
-let trim_tail = @n.xcomparator.xtrim_tail.nsg13_lv_nmos[ids]
+let trim_tail = @n.xcomparator.xtrim_foot.nsg13_lv_nmos[ids]
 
 * The current is averaged over the integration, from the rising clock to the point where the
 * second stage's outputs leave the ground rail.
@@ -57,7 +57,7 @@ meas tran trim_600 avg trim_tail from=rise_600 to=take_600
 meas tran trim_573 avg trim_tail from=rise_573 to=take_573
 let tail_600 = input_600*1e6
 let tail_573 = input_573*1e6
-* The trim tail does not see the common mode, so the input tail is taken relative to it, which
+* The trim tiles do not see the common mode, so the input tail is taken relative to them, which
 * takes out the drift of the bias while the clocked run settles.
 let change = abs((input_573/trim_573)/(input_600/trim_600) - 1)*100
 let trim_change = abs(trim_573 - trim_600)/trim_600*100

@@ -5,6 +5,8 @@ times as many as the schematic holds, and ngspice's time goes into evaluating th
 the same model, length, gate, bulk and pair of source and drain nets are one device: their widths,
 junction areas and perimeters add up and their count becomes ng. Transistors whose terminals are
 all one net (the dummies) carry nothing and are left out. Every capacitor and resistor is kept.
+A merged device whose nets match one schematic device alone takes that device's name, so that a
+bench can probe it in either netlist.
 """
 
 import re
@@ -42,8 +44,33 @@ def transistor(fields):
     return drain, gate, source, bulk, model, parameters
 
 
-def merge(lines):
+def device_key(found):
+    drain, gate, source, bulk, model, parameters = found
+    return (model, value(parameters["l"]), gate, bulk, frozenset((drain, source)))
+
+
+def schematic_names(lines):
+    """Schematic device names by their key, for the keys that one device alone holds.
+
+    A schematic device needs only its nets, model and length here, since its junctions are not
+    summed.
+    """
+    names = {}
+    for line in lines:
+        fields = line.split()
+        if len(fields) < 6 or not fields[0].upper().startswith("X") or fields[5] not in MOS_MODELS:
+            continue
+        parameters = dict(item.lower().partition("=")[::2] for item in fields[6:])
+        if not parameters.get("l"):
+            raise ValueError(f"{fields[0]} has no l")
+        drain, gate, source, bulk, model = fields[1:6]
+        names.setdefault(device_key((drain, gate, source, bulk, model, parameters)), []).append(fields[0])
+    return {device: found[0] for device, found in names.items() if len(found) == 1}
+
+
+def merge(lines, names=None):
     """The netlist lines with parallel fingers merged, in the order each device first appears."""
+    names = names or {}
     devices = {}
     kept = []
     for line in lines:
@@ -55,7 +82,7 @@ def merge(lines):
         drain, gate, source, bulk, model, parameters = found
         if drain == gate == source:
             continue
-        key = (model, parameters["l"], gate, bulk, frozenset((drain, source)))
+        key = device_key(found)
         if key not in devices:
             devices[key] = {"nets": (drain, gate, source, bulk), "model": model, "l": parameters["l"],
                             "ng": 0, **{name: 0.0 for name in SUMMED}}
@@ -72,8 +99,9 @@ def merge(lines):
         if isinstance(item, tuple):
             device = devices[item]
             drain, gate, source, bulk = device["nets"]
+            name = names.get(item, f"Xmerged{index}")
             text.append(
-                f"Xmerged{index} {drain} {gate} {source} {bulk} {device['model']} w={device['w']:.6g} l={device['l']}"
+                f"{name} {drain} {gate} {source} {bulk} {device['model']} w={device['w']:.6g} l={device['l']}"
                 f" ng={device['ng']} ad={device['ad']:.6g} as={device['as']:.6g}"
                 f" pd={device['pd']:.6g} ps={device['ps']:.6g}"
             )
@@ -83,13 +111,15 @@ def merge(lines):
 
 
 def main(arguments):
-    if len(arguments) != 2:
-        raise SystemExit("usage: merge_fingers.py EXTRACTED MERGED")
-    source, target = map(Path, arguments)
+    if len(arguments) != 3:
+        raise SystemExit("usage: merge_fingers.py EXTRACTED SCHEMATIC MERGED")
+    source, schematic, target = map(Path, arguments)
     lines = source.read_text().splitlines()
-    if not any(line.lower().startswith(".subckt") for line in lines):
-        raise SystemExit(f"{source} holds no subcircuit")
-    merged = merge(lines)
+    reference = schematic.read_text().splitlines()
+    for path, text in ((source, lines), (schematic, reference)):
+        if not any(line.lower().startswith(".subckt") for line in text):
+            raise SystemExit(f"{path} holds no subcircuit")
+    merged = merge(lines, schematic_names(reference))
     Path(target).write_text("\n".join(merged) + "\n")
     before = sum(1 for line in lines if transistor(line.split()))
     after = sum(1 for line in merged if transistor(line.split()))

@@ -63,10 +63,38 @@ def test_missing_width_fails():
         merge_fingers.merge(HEADER + [line])
 
 
+def test_schematic_name_is_taken_where_one_device_matches():
+    schematic = HEADER + [
+        "xtail d g s vss sg13_lv_nmos w=0.3u l=0.3u ng=2",
+        "xleft d h s vss sg13_lv_nmos w=0.3u l=0.6u ng=2",
+        "xright d h s vss sg13_lv_nmos w=0.3u l=0.6u ng=2",
+    ]
+    lines = HEADER + [
+        FINGER.format(n=0, d="d", s="s", ad="50f", as_="80f"),
+        FINGER.format(n=1, d="s", s="d", ad="30f", as_="10f"),
+        FINGER.format(n=2, d="d", s="s", ad="50f", as_="80f").replace(" g ", " h ").replace("l=0.3u", "l=0.6u"),
+        FINGER.format(n=3, d="d", s="s", ad="50f", as_="80f").replace(" g ", " k "),
+    ]
+    names = [line.split()[0] for line in merge_fingers.merge(lines, merge_fingers.schematic_names(schematic))[1:]]
+    # the l=0.6u pair is two schematic devices, and gate k is none
+    assert names == ["xtail", "Xmerged2", "Xmerged3"]
+
+
 def test_missing_or_empty_file_fails(tmp_path):
+    schematic = tmp_path / "schematic.spice"
+    schematic.write_text("\n".join(HEADER + [".ends"]) + "\n")
     with pytest.raises(FileNotFoundError):
-        merge_fingers.main([str(tmp_path / "none.spice"), str(tmp_path / "out.spice")])
+        merge_fingers.main([str(tmp_path / "none.spice"), str(schematic), str(tmp_path / "out.spice")])
     empty = tmp_path / "empty.spice"
     empty.write_text("* nothing\n")
     with pytest.raises(SystemExit):
-        merge_fingers.main([str(empty), str(tmp_path / "out.spice")])
+        merge_fingers.main([str(empty), str(schematic), str(tmp_path / "out.spice")])
+    with pytest.raises(SystemExit):
+        merge_fingers.main([str(schematic), str(empty), str(tmp_path / "out.spice")])
+    with pytest.raises(SystemExit):
+        merge_fingers.main([str(schematic), str(tmp_path / "out.spice")])
+
+
+def test_schematic_device_without_length_fails():
+    with pytest.raises(ValueError):
+        merge_fingers.schematic_names(HEADER + ["xbad d g s vss sg13_lv_nmos w=1u ng=1"])

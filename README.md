@@ -76,7 +76,9 @@ The picture is made by `klayout -zz -r layout/picture.py` from the GDS that `mak
 Magic lists each finger of a generator device as a transistor of its own, so `make extract`
 merges parallel fingers back into the schematic's multi-finger devices
 (layout/merge_fingers.py) and the sign-off configurations simulate that netlist, with every
-extracted capacitor. `make extract` then prints the block's wiring budgets from that netlist
+extracted capacitor. A merged device whose nets match one schematic device alone keeps that
+device's name, so that a bench such as comparator_tail can probe the input pair's tail and the trim
+foot in either netlist. `make extract` then prints the block's wiring budgets from that netlist
 (layout/wiring.py), and signoff/comparator.toml holds them as rows of the project's own.
 
 | Figure of the drawn block, whole run (extracted) | Budget | Drawn |
