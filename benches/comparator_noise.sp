@@ -46,7 +46,8 @@ xnoise noise_p noise_n clock_high trim5 trim4 trim3 trim2 trim1 trim0 noise_dec 
 hcurrent_p current_p 0 vforce_p 1
 hcurrent_n current current_p vforce_n -1
 
-.options klu reltol=1e-4
+* ngspice's .noise does not run with KLU, so this deck keeps the sparse solver
+.options reltol=1e-4
 .save v(clk) v(vdd) v(xcomparator.outp) v(xcomparator.outn) v(current)
 .tran 5p 32n 0 5p
 

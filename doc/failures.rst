@@ -500,9 +500,16 @@ The whole `.ci/run` of a788fd6 took 7,414 s on this machine, and the project's C
 trim_range and model benches by 6 to 43 %. Each planted fault runs its benches one at a time, so
 the model bench's three samples under small_boost_capacitor (2,411 s) and trim_range's three
 corners under short_trim_foot (2,287 s) set the length of that stage. Every bench now solves with
-ngspice's KLU sparse solver and integrates with the trapezoidal rule in place of Gear's. By hand,
-the trim bench at ss_1v08_0c sample 1 took 215 CPU s in place of 314 with the same code, flip
-points and residual, trim_range took 7.5 and 8.8 CPU minutes in place of 10.6 and 12.6 at
-tt_1v20_27c and ss_1v08_0c, and the first 400 ns of the convert deck at tt_1v20_27c took 152 s in
-place of 208 with the same codes. Gear's method had been chosen with the first benches and no run
-had asked for it.
+ngspice's KLU sparse solver, and the benches of the comparator and of single blocks integrate with
+the trapezoidal rule in place of Gear's. By hand, the trim bench at ss_1v08_0c sample 1 took 215
+CPU s in place of 314 with the same code, flip points and residual, and trim_range took 7.5 and 8.8
+CPU minutes in place of 10.6 and 12.6 at tt_1v20_27c and ss_1v08_0c. Gear's method had been chosen
+with the first benches and no run had asked for it.
+
+The first whole run with both changes everywhere (6282fbe) failed twice. ngspice does not run
+.noise with KLU, so the model bench stopped at its noise deck, which now keeps the default solver.
+The trapezoidal rule with KLU stopped the dc16 conversion of tt_1v20_27c sample 1 on too small a
+time step at the bench supply's branch, 1.49 us into the run. The same deck ran through by hand
+with Gear's method and KLU (765 CPU s) and with the trapezoidal rule and the default solver (689 CPU
+s). The decks of the whole converter (convert, dc16, gates, start and power_up) keep Gear's method,
+with KLU, as the method that every earlier whole run had used on them.
