@@ -3,9 +3,9 @@ Chows conversion of sixteen DC inputs
 .include $ROOT/cells/chows_core.spice
 .include $ROOT/benches/controller.inc
 .param t5=0 t4=0 t3=0 t2=0 t1=0 t0=0
-* Decks of the whole converter keep Gear's method, because the trapezoidal rule with KLU stopped
-* one dc16 conversion at tt_1v20_27c on too small a time step at the bench supply.
-.options method=gear klu reltol=1e-4
+* Decks of the whole converter keep Gear's method and ngspice's default solver, because with KLU
+* a dc16 conversion and a start stopped on too small a time step at the bench supply.
+.options method=gear reltol=1e-4
 
 * converter core
 * Read before every other device, so that its comparator draws the mismatch that the trim bench

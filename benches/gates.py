@@ -32,7 +32,7 @@ def circuit(controller):
     lines = [
         ".include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
         ".param t5=0 t4=0 t3=0 t2=0 t1=0 t0=0",
-        ".options method=gear klu reltol=1e-4",
+        ".options method=gear reltol=1e-4",
         ".include $ROOT/benches/sources.inc",
         *inputs(),
     ]

@@ -3,7 +3,7 @@ Chows power-up with the inputs held near full scale
 .include $ROOT/cells/chows_core.spice
 .include $ROOT/benches/controller.inc
 .param t5=0 t4=0 t3=0 t2=0 t1=0 t0=0
-.options method=gear klu reltol=1e-4
+.options method=gear reltol=1e-4
 
 * supplies ramped from zero twice
 * The analysis starts with every supply at 0 V. VDD, VREF and the bench supply rise in 20 ns, are

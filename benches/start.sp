@@ -4,7 +4,7 @@ Chows started at time zero with the inputs at either end of the range
 .include $ROOT/benches/controller.inc
 .param t5=0 t4=0 t3=0 t2=0 t1=0 t0=0
 .param side=1
-.options method=gear klu reltol=1e-4
+.options method=gear reltol=1e-4
 
 xcore vdd 0 vref vinp vinn clks rst_n comp_clk dec
 + p_a3 p_a2 p_a1 p_a0 p_b3 p_b2 p_b1 p_b0 p_l4 p_l3 p_l2 p_l1 p_l0

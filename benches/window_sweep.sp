@@ -3,7 +3,7 @@ Chows conversions in half-LSB steps across the 767 to 768 boundary
 .include $ROOT/cells/chows_core.spice
 .include $ROOT/benches/controller.inc
 .param t5=0 t4=0 t3=0 t2=0 t1=0 t0=0
-.options method=gear klu reltol=1e-4
+.options method=gear reltol=1e-4
 
 .include $ROOT/benches/sources.inc
 

@@ -499,17 +499,21 @@ The whole `.ci/run` of a788fd6 took 7,414 s on this machine, and the project's C
 7,200 s, ended it during the planted faults. The tiled trim had raised the CPU time of the trim,
 trim_range and model benches by 6 to 43 %. Each planted fault runs its benches one at a time, so
 the model bench's three samples under small_boost_capacitor (2,411 s) and trim_range's three
-corners under short_trim_foot (2,287 s) set the length of that stage. Every bench now solves with
-ngspice's KLU sparse solver, and the benches of the comparator and of single blocks integrate with
-the trapezoidal rule in place of Gear's. By hand, the trim bench at ss_1v08_0c sample 1 took 215
+corners under short_trim_foot (2,287 s) set the length of that stage. The benches of the comparator and of
+single blocks now solve with ngspice's KLU sparse solver and integrate with the trapezoidal rule in
+place of Gear's. By hand, the trim bench at ss_1v08_0c sample 1 took 215
 CPU s in place of 314 with the same code, flip points and residual, and trim_range took 7.5 and 8.8
 CPU minutes in place of 10.6 and 12.6 at tt_1v20_27c and ss_1v08_0c. Gear's method had been chosen
 with the first benches and no run had asked for it.
 
 The first whole run with both changes everywhere (6282fbe) failed twice. ngspice does not run
 .noise with KLU, so the model bench stopped at its noise deck, which now keeps the default solver.
-The trapezoidal rule with KLU stopped the dc16 conversion of tt_1v20_27c sample 1 on too small a
-time step at the bench supply's branch, 1.49 us into the run. The same deck ran through by hand
-with Gear's method and KLU (765 CPU s) and with the trapezoidal rule and the default solver (689 CPU
-s). The decks of the whole converter (convert, dc16, gates, start and power_up) keep Gear's method,
-with KLU, as the method that every earlier whole run had used on them.
+The dc16 conversion of tt_1v20_27c sample 1 stopped on too small a time step at the bench supply's
+branch, 1.49 us into the run. By hand, that deck ran through with the trapezoidal rule and the
+default solver (689 CPU s) and with Gear's method and KLU (765 CPU s), so the next whole run
+(e05c95b) gave the decks of the whole converter Gear's method with KLU. There the start bench at
+ss_1v08_0c stopped the same way, 0.26 us into its positive start. KLU is the common part of both
+failures, so the decks of the whole converter (convert, dc16, gates, start and power_up) are back
+to Gear's method and the default solver, with which every earlier whole run had passed. KLU and the
+trapezoidal rule stay on the benches of the comparator and of single blocks, which ran through in
+both whole runs.
