@@ -551,7 +551,7 @@ Results
 
 The table and this section's figures come from one whole run of ``.ci/run``, both configurations,
 in a clean clone with an empty HOME at the commit that draws the trim as 31 like tiles (commit
-a788fd6, whose run the README's section CPU describes). The figures of the trim and the offsets in
+a788fd6). The figures of the trim and the offsets in
 the sections above come from the same run or from by-hand runs on the same drawing, which read the
 same. The other figures in the sections above come from the whole run at commit aa28c48, before the
 samplers took RST_N and before the tiles, where they name no other run. Figures
@@ -560,6 +560,12 @@ schematic with the extracted comparator in it, and the model's from the model wi
 that the model bench simulated at the same corner. A limit is the specification's unless the row
 says it is the project's own. A blank cell is a corner at which the row is not held, and a row with
 mismatch draws gives the range over them.
+
+The whole run at commit 3c3bfed, after the benches of the comparator moved to KLU and the
+trapezoidal rule (README, section CPU), read the same figures but for a few. trim_range reads
+32.49, 32.72 and 31.95 mV, worst_residual 1.852, 2.559 and 1.612 mV and decision_time 1.177, 1.971
+and 0.849 ns at tt_1v20_27c, ss_1v08_0c and ff_1v32_85c. The smallest residual_offset at
+ff_1v32_85c is 0.096 mV and the worst die is unchanged.
 
 .. list-table::
    :header-rows: 1

@@ -134,7 +134,7 @@ the design yet, and its row says so.
        currents were doubled) against the 1.5 % target, which is not met. On the drawn block with
        the tiles, the input tail changes 4.65 % relative to the trim foot (comparator_tail at
        ss_1v08_0c, by hand at 1f2ff01, extracted), and the held code drifts up to 1.76 mV there
-       (worst_residual).
+       (trim_range, whole run at 3c3bfed, extracted).
      - residual_offset at 0.600 and 0.573 V, trim_range (full-trim shift at both common modes).
    * - 18
      - The auxiliary pair's noise can cost the SNDR row where dV is small and the pair is wide.

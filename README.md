@@ -103,7 +103,8 @@ and din, or between outp and outn, made the extracted comparator decide the same
 
 The figures below come from one whole run of `.ci/run` (both configurations, `make check`) in a
 clean clone of this tree with an empty HOME, at the commit that draws the trim as 31 like tiles
-(commit a788fd6, whose run is described under CPU). Figures of the comparator and its trim come from its
+(commit a788fd6). The run of 3c3bfed, after the change of solver, moved a few of them, as given
+under CPU. Figures of the comparator and its trim come from its
 extracted layout, the converter figures from the schematic with the extracted comparator in it,
 and the model rows from the model with block figures simulated at the same corner. A row with
 mismatch gives the range over its draws. A blank cell is a corner at which the row is not held.
@@ -182,28 +183,33 @@ same figures. trim_range, the largest step and decision time were not run with m
 
 ## CPU
 
-One ngspice run uses one thread. The times below come from the whole run named under Results, on
+One ngspice run uses one thread. The times below come from the whole run of commit 3c3bfed, on
 this 8-core machine with every core busy, so a wall time is at least the run's CPU time. The trim,
-trim_range, model and flow benches print their own CPU time.
+trim_range, model and flow benches print their own CPU time. The benches of the comparator and of
+single blocks solve with KLU and the trapezoidal rule. The decks of the whole converter keep Gear's
+method and the default solver (doc/failures.rst, section Whole run over the CI limit).
 
 | Bench | Runs in CI | Simulated per run | Time per run | Plan's budget |
 |---|---|---|---|---|
 | convert | 1 | 1.7 us | 15 min wall | 13 min |
 | dc16 | 6 | the production trim, the model's block runs, then 1.7 us | 19 to 21 min wall | 14 min |
-| gates | 1 | 0.4 us with RTL, then 0.4 us with kit cells | 21 min wall | 23 min |
-| trim | 60 | 1.59, 1.72 and 1.72 us of extracted comparator in one ngspice process, the means at tt, ss and ff | 4.85, 5.33 and 5.26 CPU min, the means at tt, ss and ff | 2 min |
-| trim_range | 3, and 3 under the trim fault | 3.4 to 3.9 us | 10.6, 12.6 and 12.1 CPU min | 3.5 min |
-| model | 6, and 3 under the model fault | matching, step, sampler, regeneration, .noise and the production trim, then the model | 10.8 to 14.3 CPU min | 2 min |
-| start | 3, and 3 under the start fault | 0.33 us twice, each from its own operating point | 5 min wall | none |
+| gates | 1 | 0.4 us with RTL, then 0.4 us with kit cells | 23 min wall | 23 min |
+| trim | 60 | 1.6 to 1.8 us of extracted comparator in one ngspice process | 3.48, 3.79 and 3.90 CPU min, the means at tt, ss and ff | 2 min |
+| trim_range | 3, and 3 under the trim fault | 3.4 to 3.9 us | 7.9, 9.0 and 8.8 CPU min | 3.5 min |
+| model | 6, and 3 under the model fault | matching, step, sampler, regeneration, .noise and the production trim, then the model | 8.8 to 11.1 CPU min | 2 min |
+| start | 3, and 3 under the start fault | 0.33 us twice, each from its own operating point | 6 min wall | none |
 | flow | 1 | the stock flow on the controller, two corners timed | 1.3 CPU min | 5 min |
 
-A production trim takes 66 to 75 decisions (mean 68.3 over the 60 trim runs) where it took about
-114 with full majorities. The whole `.ci/run` of commit a788fd6 ran the comparator configuration in
-about a minute, the models configuration's rows in 4,904 s and its planted faults in 2,414 s, 7,414
-s in all with every core busy, and ended with exit 0 and both configurations SIGNOFF OPEN. The
-trim, trim_range and model benches took 6 to 43 % more CPU time than at d9aca1a; the tiled trim's
-extracted netlist holds 93 trim devices where the segments had 15. The 35
-minutes that the work aimed at are out of reach with these benches.
+A production trim takes 66 to 75 decisions where it took about 114 with full majorities. The whole
+`.ci/run` of commit a788fd6, before the change of solver, took 7,414 s, over the 7,200 s that the
+project's CI allows. The run of 3c3bfed took 3,905 s for the models configuration's rows, against
+4,904 s at a788fd6. The 35 minutes that the work aimed at are out of reach with these benches.
+
+The change of method moved a few figures of the comparator's benches. In the run of 3c3bfed,
+trim_range reads 32.49, 32.72 and 31.95 mV and worst_residual 1.852, 2.559 and 1.612 mV at
+tt_1v20_27c, ss_1v08_0c and ff_1v32_85c (extracted), and decision_time 1.177, 1.971 and 0.849 ns.
+residual_offset reads 0.036 to 0.543, 0.066 to 0.990 and 0.096 to 1.772 mV, with the same worst
+die. Every other row reads as in the table under Results.
 
 ## Use
 
