@@ -203,7 +203,8 @@ method and the default solver (doc/failures.rst, section Whole run over the CI l
 A production trim takes 66 to 75 decisions where it took about 114 with full majorities. The whole
 `.ci/run` of commit a788fd6, before the change of solver, took 7,414 s, over the 7,200 s that the
 project's CI allows. The run of 3c3bfed took 3,905 s for the models configuration's rows, against
-4,904 s at a788fd6. The 35 minutes that the work aimed at are out of reach with these benches.
+4,904 s at a788fd6, and 1,724 s for its planted faults, 5,719 s in all, and ended with exit 0 and
+both configurations SIGNOFF OPEN. The 35 minutes that the work aimed at are out of reach with these benches.
 
 The change of method moved a few figures of the comparator's benches. In the run of 3c3bfed,
 trim_range reads 32.49, 32.72 and 31.95 mV and worst_residual 1.852, 2.559 and 1.612 mV at
