@@ -565,7 +565,8 @@ The whole run at commit 3c3bfed, after the benches of the comparator moved to KL
 trapezoidal rule (README, section CPU), read the same figures but for a few. trim_range reads
 32.49, 32.72 and 31.95 mV, worst_residual 1.852, 2.559 and 1.612 mV and decision_time 1.177, 1.971
 and 0.849 ns at tt_1v20_27c, ss_1v08_0c and ff_1v32_85c. The smallest residual_offset at
-ff_1v32_85c is 0.096 mV and the worst die is unchanged.
+ff_1v32_85c is 0.096 mV, the worst die is unchanged, and offset_before_trim at ss_1v08_0c starts at
+-2.471 mV.
 
 .. list-table::
    :header-rows: 1

@@ -501,7 +501,7 @@ trim_range and model benches by 6 to 43 %. Each planted fault runs its benches o
 the model bench's three samples under small_boost_capacitor (2,411 s) and trim_range's three
 corners under short_trim_foot (2,287 s) set the length of that stage. The benches of the comparator and of
 single blocks now solve with ngspice's KLU sparse solver and integrate with the trapezoidal rule in
-place of Gear's. By hand, the trim bench at ss_1v08_0c sample 1 took 215
+place of Gear's. By hand, on the tree of 6282fbe, the trim bench at ss_1v08_0c sample 1 took 215
 CPU s in place of 314 with the same code, flip points and residual, and trim_range took 7.5 and 8.8
 CPU minutes in place of 10.6 and 12.6 at tt_1v20_27c and ss_1v08_0c. Gear's method had been chosen
 with the first benches and no run had asked for it.

@@ -186,7 +186,8 @@ same figures. trim_range, the largest step and decision time were not run with m
 One ngspice run uses one thread. The times below come from the whole run of commit 3c3bfed, on
 this 8-core machine with every core busy, so a wall time is at least the run's CPU time. The trim,
 trim_range, model and flow benches print their own CPU time. The benches of the comparator and of
-single blocks solve with KLU and the trapezoidal rule. The decks of the whole converter keep Gear's
+single blocks solve with KLU and the trapezoidal rule, but for the .noise deck, which ngspice does
+not run with KLU. The decks of the whole converter keep Gear's
 method and the default solver (doc/failures.rst, section Whole run over the CI limit).
 
 | Bench | Runs in CI | Simulated per run | Time per run | Plan's budget |
@@ -210,7 +211,8 @@ The change of method moved a few figures of the comparator's benches. In the run
 trim_range reads 32.49, 32.72 and 31.95 mV and worst_residual 1.852, 2.559 and 1.612 mV at
 tt_1v20_27c, ss_1v08_0c and ff_1v32_85c (extracted), and decision_time 1.177, 1.971 and 0.849 ns.
 residual_offset reads 0.036 to 0.543, 0.066 to 0.990 and 0.096 to 1.772 mV, with the same worst
-die. Every other row reads as in the table under Results.
+die, and offset_before_trim at ss_1v08_0c starts at -2.471 mV. Every other row reads as in the
+table under Results.
 
 ## Use
 
