@@ -28,10 +28,11 @@ xclock_out_p clock clock_bar vdd vdd sg13_lv_pmos w=12u l=0.13u ng=12 as=2.58p a
 xtail tail bias foot vss sg13_lv_nmos w=168u l=0.5u ng=84 as=32.52p ad=31.92p ps=204.5u pd=199.9u
 * 18 uA a micron, under 10 mV drop at ss
 xfoot foot clock vss vss sg13_lv_nmos w=21u l=0.13u ng=21 as=4.14p ad=4.14p ps=30.28u pd=30.28u
-* the first cut's 10.8 x 0.3 um, which keeps Cp and the matching, in 16 fingers of 0.675 um, four
-* to each quarter of the common centroid, so that dip and din stay a few microns long
-xinput_p dip inp tail vss sg13_lv_nmos w=10.8u l=0.3u ng=16 as=1.76p ad=1.57p ps=16.1u pd=13.5u
-xinput_n din inn tail vss sg13_lv_nmos w=10.8u l=0.3u ng=16 as=1.76p ad=1.57p ps=16.1u pd=13.5u
+* 16 fingers of 1 um, four to each quarter of the common centroid, so that dip and din stay a few
+* microns long. At 0.675 um a finger the full-trim shift grew 5.6 % when the common mode fell from
+* 0.600 to 0.573 V at ss_1v08_0c (schematic), and a held code drifted with it, against under 3 % here.
+xinput_p dip inp tail vss sg13_lv_nmos w=16u l=0.3u ng=16 as=2.61p ad=2.32p ps=21.3u pd=18.7u
+xinput_n din inn tail vss sg13_lv_nmos w=16u l=0.3u ng=16 as=2.61p ad=2.32p ps=21.3u pd=18.7u
 * twice the first cut's precharge, which recharges the wired dip well within the low phase
 xprecharge_p dip clock vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 as=0.54p ad=0.38p ps=4.72u pd=2.76u
 xprecharge_n din clock vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 as=0.54p ad=0.38p ps=4.72u pd=2.76u
@@ -45,7 +46,7 @@ xtrim_foot trim_foot clock vss vss sg13_lv_nmos w=9u l=0.13u ng=9 as=1.86p ad=1.
 * 0.3 x 0.6 um on a tail node of its own. Drawn as segments, each with one tail, the small segments'
 * tail nodes carried several times the wiring a unit of the large ones, started later in each
 * decision and were weaker a unit, which made the 7 to 8 and 15 to 16 carries the largest steps.
-* Units of W/L 0.5 are a seventy-second of the input pair's W/L, with 9 mV of Vt sigma. A larger
+* Units of W/L 0.5 are a 107th of the input pair's W/L, with 9 mV of Vt sigma. A larger
 * unit matches better, but its tail node, which floats up in reset, then carries so much gate
 * capacitance that the tile starts late in each decision and loses strength.
 
@@ -153,14 +154,14 @@ xtile_p30 dip gate_p4 tile_tail30 vss sg13_lv_nmos w=0.3u l=0.6u ng=1 as=0.102p 
 xtile_n30 din gate_n4 tile_tail30 vss sg13_lv_nmos w=0.3u l=0.6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * trim levels
-* 82.5, 17.5, 17.5 and 182.5 kohm put the taps at 0.6525, 0.600 and 0.5475 V, so dV is 105 mV;
-* 3 uA from VREF. The trim pair's late start costs about a quarter of its static strength, so dV
-* is above the 76 mV that a static count of dV/72 a step would give. 100 mV left the span 29.97 mV
-* at tt_1v20_27c.
-xlevel_top vref level_high vss rppd w=0.5e-6 l=160.3e-6
-xlevel_upper level_high level_middle vss rppd w=0.5e-6 l=33.7e-6
-xlevel_lower level_middle level_low vss rppd w=0.5e-6 l=33.7e-6
-xlevel_bottom level_low vss vss rppd w=0.5e-6 l=355.0e-6
+* About 79, 21, 21 and 179 kohm put the taps near 0.664, 0.600 and 0.536 V, so dV is 128 mV; 3 uA
+* from VREF. The span grows about half as fast as dV here, because each tile's units already take
+* most of its tail on one side. 105 mV, right for the pair of 0.675 um fingers, left the span near
+* 27 mV at ss_1v08_0c with the wider pair, and 121 mV left it within 0.4 mV of the trim_range row.
+xlevel_top vref level_high vss rppd w=0.5e-6 l=152.8e-6
+xlevel_upper level_high level_middle vss rppd w=0.5e-6 l=41.17e-6
+xlevel_lower level_middle level_low vss rppd w=0.5e-6 l=41.17e-6
+xlevel_bottom level_low vss vss rppd w=0.5e-6 l=347.6e-6
 * 0.6 pF a tap. The trim tail kicks every tap alike, which the trim pair takes out as common
 * mode. Twice the capacitance left the shrinking of the steps toward full trim about as it was.
 xdecouple_high level_high vss cap_cmim w=20e-6 l=20e-6

@@ -230,12 +230,12 @@ Coding
 ~~~~~~
 
 The trim pair has five binary segments of 1, 2, 4, 8 and 16 units on each side, each unit a
-0.3 x 0.6 µm device at W/L 0.5, a seventy-second of the input pair's W/L. The units are drawn as 31
+0.3 x 0.6 µm device at W/L 0.5, a 107th of the input pair's W/L. The units are drawn as 31
 like tiles, each a 2.4 µm tail finger with one unit on each side on a tail node of its own, and
 segment k is 2^k tiles. All tails share one clocked foot. A divider on VREF sets three
-levels, 0.6525, 0.600 and 0.5475 V, each decoupled by 0.6 pF, and draws about 3 µA. Both gates of a
+levels, 0.664, 0.600 and 0.536 V, each decoupled by 0.6 pF, and draws about 3 µA. Both gates of a
 segment whose bit is 0 sit at the middle level. A segment whose bit is 1 has one gate at the upper
-level and the other at the lower level, in the order that TRIM5 picks, so each step is the 105 mV
+level and the other at the lower level, in the order that TRIM5 picks, so each step is the 128 mV
 level difference times a ratio of like devices.
 
 .. list-table::

@@ -132,14 +132,18 @@ the design yet, and its row says so.
      - The input tail runs at half the first cut's current density for saturation margin. The
        tail current still changes 3.0 % at ss_1v08_0c (comparator_tail, schematic, before the tail
        currents were doubled) against the 1.5 % target, which is not met. On the drawn block with
-       the tiles, the input tail changes 4.65 % relative to the trim foot (comparator_tail at
-       ss_1v08_0c, by hand at 1f2ff01, extracted), and the held code drifts up to 1.76 mV there
-       (trim_range, whole run at 3c3bfed, extracted).
+       the tiles, the input tail changed 4.65 % relative to the trim foot (comparator_tail at
+       ss_1v08_0c, by hand at 1f2ff01, extracted), and the held code drifted up to 1.76 mV there
+       (trim_range, whole run at 3c3bfed, extracted). The pair's fingers are now 1 µm in place of
+       0.675 µm, with dV at 128 mV. By hand on the extracted block, the input tail then changes
+       3.21 % relative to the trim foot at ss_1v08_0c, still above the target, and the held code
+       drifts up to 0.95 mV there (Design failures, section Held code drifting with the common
+       mode).
      - residual_offset at 0.600 and 0.573 V, trim_range (full-trim shift at both common modes).
    * - 18
      - The auxiliary pair's noise can cost the SNDR row where dV is small and the pair is wide.
      - serious
-     - dV is 130 mV, so the auxiliary pair is 31 units against the input pair's 72. The .noise
+     - dV is 128 mV, so the auxiliary pair is 31 units against the input pair's 107. The .noise
        estimate gave 0.18 to 0.22 mV rms over the corners (comparator_noise, schematic, before the
        tail currents were doubled).
      - sndr (model, with the comparator's .noise estimate).

@@ -517,3 +517,43 @@ failures, so the decks of the whole converter (convert, dc16, gates, start and p
 to Gear's method and the default solver, with which every earlier whole run had passed. KLU and the
 trapezoidal rule stay on the benches of the comparator and of single blocks, which ran through in
 both whole runs.
+
+Held code drifting with the common mode
+---------------------------------------
+
+With the input pair in 16 fingers of 0.675 by 0.3 µm, full trim moved the flip point 2.69 mV further
+at a common mode of 0.573 V than at 0.600 V (code 31, ss_1v08_0c, by hand, extracted, no mismatch),
+and a code trimmed at 0.600 V drifted with it. Flip points of codes 0, 31 and 63 at both common
+modes were taken on schematic variants of the pair at ss_1v08_0c (by hand, no mismatch). The change
+of full trim between the common modes was 1.75 and 1.34 mV as drawn, 2.69 and 2.50 mV with 0.25 µm
+gates, 1.72 and 1.28 mV with 0.4 µm gates of the same width, 0.75 and 0.81 mV for 14.4 by 0.4 µm,
+and 0.00 and 0.72 mV for 16 by 0.3 µm. A tail at half the current density (fingers of 4 µm with a 4
+µm diode) left it at 1.56 and 1.31 mV, so the tail's saturation margin is not the main cause. The
+pair is now 16 fingers of 1 by 0.3 µm, which keeps the drawing's x coordinates and adds 0.325 µm to
+each finger. The wider pair has more gm against the same trim current, so dV rose from 105 to 128 mV
+to keep the span above 31 mV. The taps' bars changed length with it, and level_high's riser now
+reaches its Metal4 track whatever the bar length.
+
+By hand on the extracted block, full trim changed by 0.72, 0.91 and 0.59 mV between the common modes
+at tt_1v20_27c, ss_1v08_0c and ff_1v32_85c, the input tail changed 3.21 % relative to the trim foot
+at ss_1v08_0c against 4.65 % (comparator_tail), and the decision at ss_1v08_0c took 1.972 ns against
+1.966 ns. trim_range read worst_residual at 1.539, 1.784 and 1.924 mV, against 1.852, 2.559 and
+1.612 mV in the whole run of 3c3bfed, so the row still misses. The largest step is still the 7 to 8
+carry, 1.67 mV at tt_1v20_27c, and the drift left at ss_1v08_0c and ff_1v32_85c is that of code 31
+at 0.573 V.
+
+Flip points that depend on the decision's place
+-----------------------------------------------
+
+The trim benches bisect with one decision a step, read at whatever place in the conversion comes
+next. In the trim_range run at ff_1v32_85c on the schematic with the wider pair and a dV of 121 mV,
+the production search gave code 63 a flip point of +30.86 mV. There, the second decision of a
+conversion said 0 at +30.84 mV, while seven decisions before it had said 1 at +29.34 mV. With the
+input held and twenty decisions read (schematic, ff, 1.2 V and 27 C, code 63), the first decision
+after the clock gate's six idle cycles said 1 from +29.3 mV, the second and third said 0 up to +30.2
+mV, and the fourth to tenth turned between +29.6 and +30.2 mV. Code 31 gave the mirror of this. A
+flip point at full trim can therefore be off by about 1 mV, as can the steps, drifts and residuals
+taken from such points. A ladder of a tenth of the resistance and a bias diode four times as wide on
+a quarter of the resistor both left the first decision apart from the rest. This is not repaired.
+Either the comparator is clocked through the idle cycles, or the benches read each flip point at
+fixed places of the conversion, at a cost in CPU time that the CI limit does not allow at present.

@@ -12,15 +12,15 @@ set sizes {
     tail_b         nmos 2    0.5  42 tail       bias       foot
     bias_diode     nmos 2    0.5  1  bias       bias       vss
     tail_dummy     nmos 2    0.5  1  vss        vss        vss
-    input_p_a      nmos 0.675 0.3 4  dip        inp        tail
-    input_p_b      nmos 0.675 0.3 4  dip        inp        tail
-    input_p_c      nmos 0.675 0.3 4  dip        inp        tail
-    input_p_d      nmos 0.675 0.3 4  dip        inp        tail
-    input_n_a      nmos 0.675 0.3 4  din        inn        tail
-    input_n_b      nmos 0.675 0.3 4  din        inn        tail
-    input_n_c      nmos 0.675 0.3 4  din        inn        tail
-    input_n_d      nmos 0.675 0.3 4  din        inn        tail
-    pair_dummy     nmos 0.675 0.3 2  vss        vss        vss
+    input_p_a      nmos 1     0.3 4  dip        inp        tail
+    input_p_b      nmos 1     0.3 4  dip        inp        tail
+    input_p_c      nmos 1     0.3 4  dip        inp        tail
+    input_p_d      nmos 1     0.3 4  dip        inp        tail
+    input_n_a      nmos 1     0.3 4  din        inn        tail
+    input_n_b      nmos 1     0.3 4  din        inn        tail
+    input_n_c      nmos 1     0.3 4  din        inn        tail
+    input_n_d      nmos 1     0.3 4  din        inn        tail
+    pair_dummy     nmos 1     0.3 2  vss        vss        vss
     tile_tail      nmos 2.4  0.5  2  tile_tail  bias       trim_foot
     tile_unit      nmos 0.3  0.6  2  dip        gate       tile_tail
     release_p      nmos 2    0.26 2  outp       dip        vss
@@ -78,10 +78,10 @@ foreach {bit fingers} {0 1 1 2 2 4 3 8 4 16} {
 # rppd resistors: name, length in um, bars in series
 set resistors {
     bias_resistor  192   20
-    level_top      160.3 4
-    level_upper    33.7  1
-    level_lower    33.7  1
-    level_bottom   355.0 9
+    level_top      152.8 4
+    level_upper    41.17 1
+    level_lower    41.17 1
+    level_bottom   347.6 9
 }
 
 # MIM capacitors: name, side in um
@@ -1070,7 +1070,8 @@ via via2 79.44 $y
 lassign [lindex $level_upper 0] x y
 hstrap m2 79.44 $x $y
 via via2 79.44 $y
-vstrap m3 79.44 $y 43.9
+# level_high's riser reaches down past its Metal4 track at 40.0 whatever the bar length
+vstrap m3 79.44 [expr {min($y, 39.6)}] 43.9
 lassign [lindex $level_upper 1] x y
 hstrap m2 $x 80.74 $y
 via via2 80.74 $y

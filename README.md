@@ -22,12 +22,12 @@ Full scale is 1.8 Vpp differential with VREF = 0.9 V, so 1 LSB is 1.758 mV.
 ## Trim
 
 The trim pair has 1, 2, 4, 8 and 16 units a side, each unit a 0.3 x 0.6 um device at W/L 0.5, a
-seventy-second of the input pair's W/L. The units are drawn as 31 like tiles, each a tail finger
+107th of the input pair's W/L. The units are drawn as 31 like tiles, each a tail finger
 with one unit on each side on a tail node of its own, and segment k is 2^k tiles joined by its
 gate lines. All tails are clocked by one shared foot, so that setting one segment does not take
 current from the others. A
 segment whose bit is 0 has both gates at the middle tap of the divider (0.600 V). A set segment has
-one gate at the upper tap and the other at the lower tap, 105 mV apart, in the order that TRIM5
+one gate at the upper tap and the other at the lower tap, 128 mV apart, in the order that TRIM5
 picks, through 32 um transmission gates on the shift lines. Each step is therefore that level
 difference times a ratio of like devices. The tail bias is fed from VREF, so the tail currents do
 not follow the supply.
@@ -47,7 +47,7 @@ the corner, which bounds the residual of every offset in range.
 
 ## Comparator
 
-The comparator is a double-tail dynamic comparator. Its first stage is the input pair, 10.8 x 0.3
+The comparator is a double-tail dynamic comparator. Its first stage is the input pair, 16 x 0.3
 um a side in 16 fingers, on a tail current source of 378 uA at typical in series with a clocked
 foot. Its second stage takes dip and din on PMOS drive devices, with a cross-coupled latch above
 them, and a set-reset latch holds the decision through the low phase and drives dec through an
