@@ -316,6 +316,34 @@ sampler cell swapped in), and none was kept:
      - 1.3301 V
      - 1.3299 V
 
+Four more changes were simulated the same way later, and none was kept. The worst point at
+ff_1v32_85c stays the lift device's gate, 0.2 ns after the input step, where it has risen above the
+boost top and falls back only through the release device.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - ff_1v32_85c
+     - ss_1v32_0c
+     - ff_1v32_0c
+   * - NAND pull-down of clock_bar 2 to 1 um, a slower track start
+     - 1.3235 V
+     - 1.3387 V
+     - 1.3222 V
+   * - hold device 1 to 0.5 um
+     - 1.3226 V
+     - 1.3455 V
+     - 1.3214 V
+   * - 1.6 um square MIM capacitor from the lift device's gate to the boost bottom
+     - 1.3214 V
+     - 1.3386 V
+     - 1.3214 V
+   * - the same capacitor 2.2 um square
+     - 1.3239 V, on the kick device
+     - 1.3387 V
+     - 1.3208 V
+
 Boost bottom pull-down
 ----------------------
 
