@@ -304,9 +304,9 @@ inputs with that code on the same die, and prints channel_offset_mv, the input a
 best-fit line of the sixteen codes crosses code 511.5. A row of the project's own holds it within
 ±1.5 mV at every corner. The sampler's switch adds about 13 µV of mismatch on the 3.2 pF array,
 so the channel offset follows the comparator's held flip points at 0.600 and 0.573 V, which dc16
-prints beside it. On the six draws it lay within 0.37 mV of the nearer of them.
+prints beside it. On the six draws it lay within 0.42 mV of the nearer of them.
 
-.. list-table:: Offsets after trim (whole run at a788fd6)
+.. list-table:: Offsets after trim (whole run at f44cb9f)
    :header-rows: 1
 
    * - Figure
@@ -315,19 +315,19 @@ prints beside it. On the six draws it lay within 0.37 mV of the nearer of them.
      - ff_1v32_85c
      - Source
    * - residual_offset, 20 draws
-     - 0.036 to 0.543 mV
-     - 0.066 to 0.990 mV
-     - 0.137 to 1.772 mV
+     - 0.036 to 0.604 mV
+     - 0.096 to 0.960 mV
+     - 0.076 to 0.939 mV
      - extracted
    * - channel_offset_mv, two draws
-     - +0.108 and +0.324 mV
-     - -0.648 and -0.216 mV
-     - -0.431 and -0.323 mV
+     - 0.000 and 0.000 mV
+     - -0.323 and -0.216 mV
+     - -0.753 and +0.538 mV
      - schematic, extracted comparator
    * - trim codes of those draws
      - 2 and 0
-     - 3 and 0
-     - 2 and 1
+     - 2 and 0
+     - 2 and 0
      - schematic, extracted comparator
 
 A code that moves by one at one of the sixteen inputs moves the fit's crossing by about 0.11 mV,
@@ -342,9 +342,11 @@ common modes for full trim, by the procedure's bisection with one decision a poi
 gives the smaller span, the largest step among the carries, and worst_residual_mv, half the
 largest gap between the flip points of adjacent codes plus the drift of a code set at 1.2 V and
 27 C and held at the corner. That bounds the residual of every offset within the range, not only
-of the drawn seeds.
+of the drawn seeds. At full trim the first three decisions of a conversion flip apart from the
+other seven, by up to about 1 mV (Design failures, section Flip points that depend on the
+decision's place), and a point read at one of them carries that error.
 
-.. list-table:: trim_range (whole run at a788fd6, extracted, no mismatch)
+.. list-table:: trim_range (whole run at f44cb9f, extracted, no mismatch)
    :header-rows: 1
 
    * - Figure
@@ -352,43 +354,44 @@ of the drawn seeds.
      - ss_1v08_0c
      - ff_1v32_85c
    * - smaller span
-     - 32.41 mV
-     - 32.64 mV
-     - 31.88 mV
+     - 31.84 mV
+     - 31.40 mV
+     - 31.81 mV
    * - mean step
-     - 1.05 mV
-     - 1.05 mV
+     - 1.03 mV
+     - 1.02 mV
      - 1.03 mV
    * - largest step, at the 7 to 8 carry
      - 1.67 mV
-     - 1.74 mV
+     - 1.67 mV
      - 1.71 mV
    * - full-trim shift change, 0.600 to 0.573 V
-     - 0.94 mV
-     - 1.75 mV
-     - 0.66 mV
+     - 0.72 mV
+     - 0.91 mV
+     - 0.59 mV
    * - drift of the held code
-     - 1.02 mV
-     - 1.79 mV
      - 0.70 mV
+     - 0.95 mV
+     - 1.07 mV
    * - worst_residual
-     - 1.85 mV
-     - 2.66 mV
-     - 1.55 mV
+     - 1.54 mV
+     - 1.78 mV
+     - 1.92 mV
    * - CPU time of the run
-     - 10.62 min
-     - 12.55 min
-     - 12.09 min
+     - 6.70 min
+     - 7.96 min
+     - 7.82 min
 
 By-hand ``signoff sim signoff/chows.toml trim_range`` runs on the same drawing read the same
-figures. At ss_1v08_0c segments 1 to 4 shift the flip point by 1.01, 1.02, 1.06
-and 1.06 mV a unit, and segment 0, whose tile ends the left row, by 0.62 and 0.76 mV for the two
-signs, so the carries into magnitudes 8 and 16 are still the largest steps, 1.46 to 1.74 mV (Design
-failures, sections Trim segments with a tail each and End tiles of the trim rows). A code set at
-1.2 V and 27 C then drifts by up to 1.79 mV when held at ss_1v08_0c, where the full-trim shift
-changes by 1.75 mV from 0.600 to 0.573 V. Halving every tile node's capacitance did not reduce
-that change (1.91 mV, by hand), so it is left to the input pair's tail. worst_residual is a row of
-the project's own and is missed at every corner.
+figures. At ss_1v08_0c segments 1 to 4 shift the flip point by 0.99, 0.99 to 1.00, 1.04 and 1.03 mV
+a unit, and segment 0, whose tile ends the left row, by 0.62 and 0.76 mV for the two signs, so the
+carries into magnitudes 8 and 16 are still the largest steps, 1.46 to 1.67 mV there (Design
+failures, sections Trim segments with a tail each and End tiles of the trim rows). Full trim of
+TRIM5 at 0 held at 0.573 V then lies 0.70 to 1.07 mV from its production flip point. With the input
+pair in fingers of 0.675 µm that drift reached 1.79 mV at ss_1v08_0c (whole run at a788fd6), and
+fingers of 1 µm halved the change of full trim between the common modes (Design failures, section
+Held code drifting with the common mode). worst_residual is a row of the project's own and is missed
+at every corner.
 
 Gain error
 ----------
@@ -400,11 +403,12 @@ and the top-plate wiring. The sampled input is not scaled, so the gain from inpu
 does not correct it.
 
 The dc16 bench measures the gain error as the slope of the best-fit line through the sixteen DC
-codes against the ideal slope of 1/LSB. The whole run gave +1.80 %, +1.69 to +1.72 %
-and +1.89 to +1.93 % at tt_1v20_27c, ss_1v08_0c and ff_1v32_85c over two mismatch draws a corner
-(schematic with the extracted comparator). Read as Cp alone, these put Cp at 55 to 62 fF a side,
-1.7 to 1.9 % of Ctot and within the 3 % of the design budget, and the full scale at ±0.883 to
-±0.885 V, against 106 to 123 fF with the first drawing of the comparator. The ±0.84 V test
+codes against the ideal slope of 1/LSB. The whole run at f44cb9f gave +2.02 %, +1.85 to +1.93 %
+and +2.14 to +2.16 % at tt_1v20_27c, ss_1v08_0c and ff_1v32_85c over two mismatch draws a corner
+(schematic with the extracted comparator). Read as Cp alone, these put Cp at 63 to 68 fF a side,
+1.8 to 2.2 % of Ctot and within the 3 % of the design budget, and the full scale at ±0.881 to
+±0.884 V, against 106 to 123 fF with the first drawing of the comparator. The input pair's
+fingers of 1 µm added about 6 fF a side to the 0.675 µm fingers' Cp. The ±0.84 V test
 inputs stay inside the full scale. The model takes Cp from its own block run at each corner.
 
 Error-and-noise model
@@ -427,7 +431,7 @@ and ``make model FIN=4.9e6`` runs it. The tone is coherent at −0.5 dBFS of the
 4,096 samples at 10 MS/s. DNL and INL come from the transition levels of each instance against
 its end-point line.
 
-.. list-table:: Block figures of the model bench (whole run, three samples a corner)
+.. list-table:: Block figures of the model bench (whole run at f44cb9f, three samples a corner)
    :header-rows: 1
 
    * - Figure
@@ -435,36 +439,36 @@ its end-point line.
      - ss_1v08_0c
      - Bench
    * - unit capacitor sigma
-     - 0.46 to 0.51 %
-     - 0.46 to 0.51 %
+     - 0.46 to 0.52 %
+     - 0.46 to 0.52 %
      - 256 cap_cmim units, AC current
    * - array on one top plate
      - 3,235 to 3,237 fF
-     - 3,542 to 3,544 fF
+     - 3,542 to 3,543 fF
      - cdac measured by AC
    * - Cp on one top plate
-     - 56.1 to 57.1 fF
-     - 58.9 to 59.9 fF
+     - 62.0 to 62.9 fF
+     - 64.8 to 65.7 fF
      - window step of the core with the extracted comparator
    * - comparator noise
-     - 0.154 to 0.157 mV rms
-     - 0.150 to 0.152 mV rms
+     - 0.137 to 0.141 mV rms
+     - 0.127 to 0.131 mV rms
      - .noise of the extracted comparator
    * - DAC settling time constant
-     - 0.142 to 0.146 ns
-     - 0.173 to 0.180 ns
+     - 0.145 to 0.148 ns
+     - 0.178 to 0.181 ns
      - window step of 256 units through the drivers
    * - sampler alone, SNDR at 4.9 MHz
-     - 96.8 to 97.5 dB
-     - 86.0 to 87.0 dB
+     - 94.6 to 97.8 dB
+     - 86.1 to 87.0 dB
      - both samplers on the core, 32 coherent samples
    * - worst SNDR over 200 instances
-     - 60.41 to 60.63 dB
-     - 60.37 to 60.61 dB
+     - 60.56 to 60.73 dB
+     - 60.61 to 60.74 dB
      - model
    * - worst DNL over 200 instances
-     - 0.365 to 0.516 LSB
-     - 0.356 to 0.486 LSB
+     - 0.323 to 0.539 LSB
+     - 0.332 to 0.421 LSB
      - model
 
 The ss_1v08_0c DNL is printed by the same runs but not held, because the dnl row draws its
@@ -487,28 +491,28 @@ model holds the previous decision of the same conversion (for the polarity decis
 of the conversion before) wherever the input beyond the flip point is smaller than that level, and
 the model bench runs the regeneration deck at its corner and sample.
 
-.. list-table:: Regeneration and held decisions (whole run, model bench, extracted comparator)
+.. list-table:: Regeneration and held decisions (whole run at f44cb9f, model bench, extracted comparator)
    :header-rows: 1
 
    * - Figure
      - tt_1v20_27c, three draws
      - ss_1v08_0c, three draws
    * - regeneration time constant
-     - 40.7 to 44.0 ps
-     - 143.3 to 334.8 ps
+     - 43.2 to 45.6 ps
+     - 125.4 to 134.4 ps
    * - input not resolved within the high phase
      - below 1e-17 µV
-     - below 0.035 to 10 µV
+     - below 0.006 to 0.010 µV
    * - decisions held in the SNDR record
      - none
-     - 0.0004 to 0.12 %
+     - 0.00007 to 0.00012 %
    * - worst SNDR over 200 instances
-     - 60.41 to 60.63 dB
-     - 60.37 to 60.61 dB
+     - 60.56 to 60.73 dB
+     - 60.61 to 60.74 dB
 
-At typical every input is resolved. At ss_1v08_0c a draw whose comparator regenerates slowly
-leaves inputs within about 10 µV of its flip point unresolved, and about one decision in a
-thousand is then held, which the SNDR does not show.
+At typical every input is resolved. At ss_1v08_0c inputs within about 0.01 µV of the flip point
+are left unresolved, and about one decision in a million is then held, which the SNDR does not
+show.
 
 Start and reset
 ---------------
@@ -550,23 +554,16 @@ Results
 -------
 
 The table and this section's figures come from one whole run of ``.ci/run``, both configurations,
-in a clean clone with an empty HOME at the commit that draws the trim as 31 like tiles (commit
-a788fd6). The figures of the trim and the offsets in
-the sections above come from the same run or from by-hand runs on the same drawing, which read the
-same. The other figures in the sections above come from the whole run at commit aa28c48, before the
-samplers took RST_N and before the tiles, where they name no other run. Figures
+in a clean clone with an empty HOME at the commit that widened the comparator's input pair to
+fingers of 1 µm and raised dV to 128 mV (commit f44cb9f). The trim, offset, gain error and model
+block figures in the sections above come from the same run where they name it. The other figures
+in the sections above come from the runs that they name, or from the whole run at commit aa28c48,
+before the samplers took RST_N and before the tiles, where they name no other run. Figures
 of the comparator and its trim come from its extracted layout, the converter figures from the
 schematic with the extracted comparator in it, and the model's from the model with block figures
 that the model bench simulated at the same corner. A limit is the specification's unless the row
 says it is the project's own. A blank cell is a corner at which the row is not held, and a row with
 mismatch draws gives the range over them.
-
-The whole run at commit 3c3bfed, after the benches of the comparator moved to KLU and the
-trapezoidal rule (README, section CPU), read the same figures but for a few. trim_range reads
-32.49, 32.72 and 31.95 mV, worst_residual 1.852, 2.559 and 1.612 mV and decision_time 1.177, 1.971
-and 0.849 ns at tt_1v20_27c, ss_1v08_0c and ff_1v32_85c. The smallest residual_offset at
-ff_1v32_85c is 0.096 mV, the worst die is unchanged, and offset_before_trim at ss_1v08_0c starts at
--2.471 mV.
 
 .. list-table::
    :header-rows: 1
@@ -580,21 +577,21 @@ ff_1v32_85c is 0.096 mV, the worst die is unchanged, and offset_before_trim at s
      - Source
    * - conversion_tt, sixteen DC inputs untrimmed, distance from the best-fit line
      - at most 2 LSB
-     - 0.497 LSB
+     - 0 LSB
      - 
      - 
      - schematic, extracted comparator
    * - dc_linearity, the same after the production trim, two draws a corner
      - at most 2 LSB
-     - 0.468 LSB
-     - 0.456 to 0.485 LSB
-     - 0.497 LSB
+     - 0 LSB
+     - 0.497 to 0.615 LSB
+     - 0.484 to 0.515 LSB
      - schematic, extracted comparator
    * - gain_error, gain error, two draws a corner
      - reported
-     - 1.778 to 1.787 %
-     - 1.716 %
-     - 1.905 to 1.926 %
+     - 2.016 %
+     - 1.845 to 1.926 %
+     - 2.143 to 2.161 %
      - schematic, extracted comparator
    * - model_agreement, sixteen DC codes, model against transistors, two draws a corner
      - at most 1 LSB
@@ -604,9 +601,9 @@ ff_1v32_85c is 0.096 mV, the worst die is unchanged, and offset_before_trim at s
      - model and schematic
    * - channel_offset, input at which the fit crosses code 511.5, two draws a corner (own row)
      - within ±1.5 mV
-     - +0.108 and +0.324 mV
-     - -0.648 and -0.216 mV
-     - -0.431 and -0.323 mV
+     - 0.000 and 0.000 mV
+     - -0.323 and -0.216 mV
+     - -0.753 and +0.538 mV
      - schematic, extracted comparator
    * - gate_level_tt, kit-cell controller against RTL, three DC inputs
      - at most 1 LSB
@@ -616,49 +613,49 @@ ff_1v32_85c is 0.096 mV, the worst die is unchanged, and offset_before_trim at s
      - schematic, extracted comparator
    * - power, VDD with the controller
      - at most 300 µW
-     - 180.6 µW
+     - 183.2 µW
      - 
      - 
      - schematic, extracted comparator
    * - residual_offset, held code, worst of 20 seeds
      - at most 1.5 mV
-     - 0.036 to 0.543 mV
-     - 0.066 to 0.990 mV
-     - 0.137 to 1.772 mV
+     - 0.036 to 0.604 mV
+     - 0.096 to 0.960 mV
+     - 0.076 to 0.939 mV
      - extracted
    * - residual_offset_stretch, the same
      - at most 0.75 mV
-     - 0.036 to 0.543 mV
-     - 0.066 to 0.990 mV
-     - 0.137 to 1.772 mV
+     - 0.036 to 0.604 mV
+     - 0.096 to 0.960 mV
+     - 0.076 to 0.939 mV
      - extracted
    * - offset_before_trim, 20 seeds
      - reported
-     - -2.705 to 7.378 mV
-     - -2.419 to 6.429 mV
-     - -3.938 to 8.405 mV
+     - -2.515 to 6.087 mV
+     - -2.274 to 5.405 mV
+     - -3.517 to 7.169 mV
      - extracted
    * - trim_range, smaller span
      - at least 30 mV
-     - 32.41 mV
-     - 32.64 mV
-     - 31.88 mV
+     - 31.84 mV
+     - 31.40 mV
+     - 31.81 mV
      - extracted
    * - worst_residual, half the largest gap plus the held code's drift (own row)
      - at most 1.5 mV
-     - 1.852 mV
-     - 2.660 mV
-     - 1.549 mV
+     - 1.539 mV
+     - 1.784 mV
+     - 1.924 mV
      - extracted
    * - decision_time, at 1 mV, lgcp_1 clock and the controller's load
      - at most 2 ns
-     - 1.176 ns
-     - 1.971 ns
-     - 0.848 ns
+     - 1.177 ns
+     - 1.974 ns
+     - 0.849 ns
      - extracted
    * - dnl, worst of 200 DAC instances
      - at most 0.8 LSB
-     - 0.374 to 0.492 LSB
+     - 0.323 to 0.539 LSB
      - 
      - 
      - model
@@ -671,13 +668,13 @@ ff_1v32_85c is 0.096 mV, the worst die is unchanged, and offset_before_trim at s
    * - sndr, at 4.9 MHz, worst of 200 instances
      - at least 57 dB
      - 
-     - 60.52 to 60.62 dB
+     - 60.61 to 60.74 dB
      - 
      - model
    * - sndr_stretch, the same
      - at least 59 dB
      - 
-     - 60.52 to 60.62 dB
+     - 60.61 to 60.74 dB
      - 
      - model
    * - logic_bench, failed cases
@@ -729,13 +726,12 @@ ff_1v32_85c is 0.096 mV, the worst die is unchanged, and offset_before_trim at s
      - 0
      - schematic, extracted comparator
 
-The gates bench draws 180.6 µW from VDD at tt_1v20_27c with the kit-cell controller, and 32.0 µW
+The gates bench draws 183.2 µW from VDD at tt_1v20_27c with the kit-cell controller, and 32.0 µW
 from VREF, which feeds the drivers' last stage, the trim divider and the comparator's tail bias
 (schematic with the extracted comparator, whole run). With the worst model SNDR at ss_1v08_0c,
-60.52 dB or 9.76 effective bits, the Walden figure of merit P/(2^ENOB x fs) is 20.8 fJ a
-conversion step on VDD alone and 24.5 fJ with VREF. residual_offset is missed by one die at
-ff_1v32_85c, and worst_residual and sampler_stress are rows of the project's own that are missed
-(section What is not met).
+60.61 dB or 9.78 effective bits, the Walden figure of merit P/(2^ENOB x fs) is 20.9 fJ a
+conversion step on VDD alone and 24.5 fJ with VREF. worst_residual and sampler_stress are rows of
+the project's own that are missed (section What is not met).
 
 The flow rows stand at tt_1v20_27c in the sign-off, because the flow script times its own slow
 and fast corners. The drawn comparator passes the kit's DRC with no error and matches its
@@ -752,8 +748,7 @@ project's own script measures the latch-up rule LU.b on every point of each N+ s
 
    Model spectrum of a −0.5 dBFS tone at 4.9 MHz, ss_1v08_0c. Generated by
    doc/plots/spectrum.py (seed 4900) from the blocks.json of the model bench at ss_1v08_0c,
-   sample 1, of the whole run at commit be9e26b, before the comparator was read first in the
-   trim deck.
+   sample 1, of the whole run at commit f44cb9f.
 
 .. figure:: linearity.png
 
@@ -766,21 +761,22 @@ What is not met
 The sign-off's pending list names every open item with its figure. At the whole run these were
 the following.
 
-* worst_residual, a row of the project's own, reads 1.85, 2.66 and 1.55 mV at tt_1v20_27c,
-  ss_1v08_0c and ff_1v32_85c against 1.5 mV on the tiled trim (section Trim characteristic). Segment 0's tile ends the left row and is weaker than the others, so the 7 to 8
-  carry is 1.67 to 1.74 mV, and a code set at 1.2 V and 27 C drifts up to 1.79 mV when held at
-  ss_1v08_0c.
-* The drawn comparator misses its wiring budgets on dip and din (16.3 and 16.5 fF against 10 fF),
-  on outp and outn (12.2 and 12.1 fF against 5 fF) and on the tail (37.7 fF against 15 fF), and
+* worst_residual, a row of the project's own, reads 1.54, 1.78 and 1.92 mV at tt_1v20_27c,
+  ss_1v08_0c and ff_1v32_85c against 1.5 mV (section Trim characteristic). Segment 0's tile ends
+  the left row and is weaker than the others, so the 7 to 8 carry is 1.67 to 1.71 mV, and full
+  trim held at 0.573 V lies 0.70 to 1.07 mV from its production flip point. A flip point read by
+  single decisions can be off by about 1 mV, because the first three decisions of a conversion
+  flip apart from the rest at full trim (Design failures, section Flip points that depend on the
+  decision's place).
+* The drawn comparator misses its wiring budgets on dip and din (16.9 and 17.1 fF against 10 fF),
+  on outp and outn (12.2 and 12.1 fF against 5 fF) and on the tail (38.7 fF against 15 fF), and
   its area budget (6,359 µm² against 3,000 µm²). dip and din are balanced within 0.21 fF, which is
   what the decision time depends on most.
 * sampler_stress, a row of the project's own, reads 1.3235 V at ff_1v32_85c against 1.32 V after
-  three recorded attempts, and 1.3386 V at ss_1v32_0c and 1.3222 V at ff_1v32_0c among the
+  seven recorded attempts, and 1.3386 V at ss_1v32_0c and 1.3222 V at ff_1v32_0c among the
   crossings (Design failures, section Sampler stress after three more attempts).
-* residual_offset reads 1.772 mV at ff_1v32_85c on one die of 20 against 1.5 mV, and at most
-  1.305 mV on the other 59 draws of the three corners (whole run at a788fd6, tiled trim). That die's offset before trim, 8.41 mV, falls in the
-  7 to 8 carry, whose codes flip at -1.14 and +1.48 mV in production, and the code kept flips at
-  -1.77 mV when held at 1.32 V and 85 C. This is the gap that worst_residual bounds. Before the
-  tiles the worst die read 2.707 mV.
-* residual_offset_stretch is a stretch row and gates nothing. 10 of the 60 residuals lie above
+* residual_offset_stretch is a stretch row and gates nothing. 6 of the 60 residuals lie above
   0.75 mV (Results).
+
+residual_offset is met on all 60 draws, at most 0.960 mV. In the whole run at 3c3bfed, with the
+input pair in fingers of 0.675 µm, one die read 1.772 mV.

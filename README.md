@@ -83,10 +83,10 @@ foot in either netlist. `make extract` then prints the block's wiring budgets fr
 
 | Figure of the drawn block, whole run (extracted) | Budget | Drawn |
 |---|---|---|
-| wiring on dip, din | at most 10 fF each | 16.31, 16.52 fF |
+| wiring on dip, din | at most 10 fF each | 16.89, 17.10 fF |
 | dip and din difference, no balance stub | at most 0.5 fF | 0.21 fF |
 | wiring on outp, outn | at most 5 fF each | 12.20, 12.06 fF |
-| wiring on the tail | at most 15 fF | 37.68 fF |
+| wiring on the tail | at most 15 fF | 38.73 fF |
 | area | at most 3,000 um2 | 6,359 um2 (122.5 x 51.9 um) |
 | aspect ratio | at most 3 | 2.36 |
 | LU.b, farthest N+ point from a tie | at most 20 um | 5.11 um |
@@ -102,32 +102,32 @@ and din, or between outp and outn, made the extracted comparator decide the same
 ## Results
 
 The figures below come from one whole run of `.ci/run` (both configurations, `make check`) in a
-clean clone of this tree with an empty HOME, at the commit that draws the trim as 31 like tiles
-(commit a788fd6). The run of 3c3bfed, after the change of solver, moved a few of them, as given
-under CPU. Figures of the comparator and its trim come from its
-extracted layout, the converter figures from the schematic with the extracted comparator in it,
-and the model rows from the model with block figures simulated at the same corner. A row with
-mismatch gives the range over its draws. A blank cell is a corner at which the row is not held.
+clean clone of this tree with an empty HOME, at the commit that widened the comparator's input pair
+to fingers of 1 um and raised dV to 128 mV (commit f44cb9f). Figures of the comparator and its trim
+come from its extracted layout, the converter figures from the schematic with the extracted
+comparator in it, and the model rows from the model with block figures simulated at the same corner.
+A row with mismatch gives the range over its draws. A blank cell is a corner at which the row is not
+held.
 
 | Row | Limit | tt_1v20_27c | ss_1v08_0c | ff_1v32_85c | Source |
 |---|---|---|---|---|---|
-| conversion_tt, sixteen DC inputs untrimmed, distance from the best-fit line | at most 2 LSB | 0.497 LSB |  |  | schematic, extracted comparator |
-| dc_linearity, the same after the production trim, two draws a corner | at most 2 LSB | 0.468 LSB | 0.456 to 0.485 LSB | 0.497 LSB | schematic, extracted comparator |
-| gain_error, gain error, two draws a corner | reported | 1.778 to 1.787 % | 1.716 % | 1.905 to 1.926 % | schematic, extracted comparator |
+| conversion_tt, sixteen DC inputs untrimmed, distance from the best-fit line | at most 2 LSB | 0 LSB |  |  | schematic, extracted comparator |
+| dc_linearity, the same after the production trim, two draws a corner | at most 2 LSB | 0 LSB | 0.497 to 0.615 LSB | 0.484 to 0.515 LSB | schematic, extracted comparator |
+| gain_error, gain error, two draws a corner | reported | 2.016 % | 1.845 to 1.926 % | 2.143 to 2.161 % | schematic, extracted comparator |
 | model_agreement, sixteen DC codes, model against transistors, two draws a corner | at most 1 LSB | 1 LSB | 1 LSB | 1 LSB | model and schematic |
-| channel_offset, input at which the fit crosses code 511.5, two draws a corner (own row) | within ±1.5 mV | +0.108 and +0.324 mV | -0.648 and -0.216 mV | -0.431 and -0.323 mV | schematic, extracted comparator |
+| channel_offset, input at which the fit crosses code 511.5, two draws a corner (own row) | within ±1.5 mV | 0.000 and 0.000 mV | -0.323 and -0.216 mV | -0.753 and +0.538 mV | schematic, extracted comparator |
 | gate_level_tt, kit-cell controller against RTL, three DC inputs | at most 1 LSB | 0 LSB |  |  | schematic, extracted comparator |
-| power, VDD with the controller | at most 300 uW | 180.6 uW |  |  | schematic, extracted comparator |
-| residual_offset, held code, worst of 20 seeds | at most 1.5 mV | 0.036 to 0.543 mV | 0.066 to 0.990 mV | 0.137 to 1.772 mV | extracted |
-| residual_offset_stretch, the same | at most 0.75 mV | 0.036 to 0.543 mV | 0.066 to 0.990 mV | 0.137 to 1.772 mV | extracted |
-| offset_before_trim, 20 seeds | reported | -2.705 to 7.378 mV | -2.419 to 6.429 mV | -3.938 to 8.405 mV | extracted |
-| trim_range, smaller span | at least 30 mV | 32.41 mV | 32.64 mV | 31.88 mV | extracted |
-| worst_residual, half the largest gap plus the held code's drift (own row) | at most 1.5 mV | 1.852 mV | 2.660 mV | 1.549 mV | extracted |
-| decision_time, at 1 mV, lgcp_1 clock and the controller's load | at most 2 ns | 1.176 ns | 1.971 ns | 0.848 ns | extracted |
-| dnl, worst of 200 DAC instances | at most 0.8 LSB | 0.374 to 0.492 LSB |  |  | model |
+| power, VDD with the controller | at most 300 uW | 183.2 uW |  |  | schematic, extracted comparator |
+| residual_offset, held code, worst of 20 seeds | at most 1.5 mV | 0.036 to 0.604 mV | 0.096 to 0.960 mV | 0.076 to 0.939 mV | extracted |
+| residual_offset_stretch, the same | at most 0.75 mV | 0.036 to 0.604 mV | 0.096 to 0.960 mV | 0.076 to 0.939 mV | extracted |
+| offset_before_trim, 20 seeds | reported | -2.515 to 6.087 mV | -2.274 to 5.405 mV | -3.517 to 7.169 mV | extracted |
+| trim_range, smaller span | at least 30 mV | 31.84 mV | 31.40 mV | 31.81 mV | extracted |
+| worst_residual, half the largest gap plus the held code's drift (own row) | at most 1.5 mV | 1.539 mV | 1.784 mV | 1.924 mV | extracted |
+| decision_time, at 1 mV, lgcp_1 clock and the controller's load | at most 2 ns | 1.177 ns | 1.974 ns | 0.849 ns | extracted |
+| dnl, worst of 200 DAC instances | at most 0.8 LSB | 0.323 to 0.539 LSB |  |  | model |
 | missing_codes, the same instances | 0 | 0 |  |  | model |
-| sndr, at 4.9 MHz, worst of 200 instances | at least 57 dB |  | 60.52 to 60.62 dB |  | model |
-| sndr_stretch, the same | at least 59 dB |  | 60.52 to 60.62 dB |  | model |
+| sndr, at 4.9 MHz, worst of 200 instances | at least 57 dB |  | 60.61 to 60.74 dB |  | model |
+| sndr_stretch, the same | at least 59 dB |  | 60.61 to 60.74 dB |  | model |
 | logic_bench, failed cases | 0 | 0 |  |  | RTL in Icarus |
 | logic_reset, unknown output bits after 25 resets | 0 | 0 |  |  | RTL in Icarus |
 | flow_violations, routing and DRC markers | 0 | 0 |  |  | routed controller |
@@ -137,19 +137,18 @@ mismatch gives the range over its draws. A blank cell is a corner at which the r
 | power_up, codes from the second conversion after a ramp (own row) | at most 2 LSB | 0 LSB | 0 LSB | 0 LSB | schematic, extracted comparator |
 | start, failed starts at time zero at +0.9 and -0.9 V (own row) | none | 0 | 0 | 0 | schematic, extracted comparator |
 
-Three rows are missed, and signoff/pending lists each with its figure. residual_offset is missed
-at ff_1v32_85c by one die of 20 (1.772 mV), whose offset before trim of 8.41 mV falls in the 7 to
-8 carry, the largest step of the tiled trim. worst_residual, a row of the project's own, is missed
-at every corner by that carry and by the drift of a held code at ss_1v08_0c. sampler_stress, a row
-of the project's own, is missed after three recorded attempts. residual_offset_stretch gates
-nothing, and 10 of its 60 residuals lie above 0.75 mV. Before the trim was drawn as tiles the
-worst die read 2.707 mV and worst_residual 2.77 to 3.90 mV.
+Two rows are missed, and signoff/pending lists each with its figure. worst_residual, a row of the
+project's own, is missed at every corner by the 7 to 8 carry, 1.67 to 1.71 mV, and by the drift of
+full trim held at 0.573 V, 0.70 to 1.07 mV. sampler_stress, a row of the project's own, is missed
+after seven recorded attempts. residual_offset is met on all 60 dies, at most 0.960 mV, where the
+narrower pair of the previous whole run (3c3bfed) left one die at 1.772 mV.
+residual_offset_stretch gates nothing, and 6 of its 60 residuals lie above 0.75 mV. Before the trim
+was drawn as tiles the worst die read 2.707 mV and worst_residual 2.77 to 3.90 mV.
 
-The channel offset of the trimmed converter stays within ±0.65 mV on all six draws. dc16 set trim
-codes 2 and 0 at tt_1v20_27c, 3 and 0 at ss_1v08_0c, and 2 and 1 at ff_1v32_85c, each in 66 to 68
-decisions. The gates bench also drew 32.0 uW from VREF at typical, so with the worst model SNDR at
-ss_1v08_0c (60.52 dB) the Walden figure of merit is 20.8 fJ a conversion step on VDD alone and
-24.5 fJ with VREF.
+The channel offset of the trimmed converter stays within ±0.76 mV on all six draws. dc16 set trim
+codes 2 and 0 at every corner, each in 66 to 72 decisions. The gates bench also drew 32.0 uW from
+VREF at typical, so with the worst model SNDR at ss_1v08_0c (60.61 dB) the Walden figure of merit
+is 20.9 fJ a conversion step on VDD alone and 24.5 fJ with VREF.
 
 RST_N now holds the samplers as well as the controller: while it is low each switch holds and a
 small PMOS holds its top plate at VREF, so every node of the converter has one DC state. The start
@@ -168,9 +167,9 @@ pair's tail drawn with two fingers, for decision_time), short_trim_foot (the til
 drawn with one finger in place of nine, for trim_range), small_boost_capacitor (for sndr),
 window_restore_sense (for logic_bench), sampler_top_plate_floating (the sampler's reset PMOS left
 out, for start) and pair_source_on_trim_tail (a quarter of the pair on a tile's tail node, for
-LVS). The whole run caught all six: the decision took 2.57 to 3.10 ns, the span fell to 10.3 to
-10.6 mV, the SNDR to 15.4 to 15.6 dB, the controller's bench failed 2,075 cases, both starts
-failed at every corner, and LVS failed. short_trim_foot took the place of a fault on segment 4's
+LVS). The whole run caught all six: the decision took 2.62 to 3.10 ns, the span fell to 10.2 to
+12.8 mV, the SNDR to 15.3 to 15.6 dB, the controller's bench failed 2,075 cases, starts failed at
+two of the three corners, and LVS failed. short_trim_foot took the place of a fault on segment 4's
 own tail when the tiles did away with it.
 
 ## Mismatch
@@ -183,7 +182,7 @@ same figures. trim_range, the largest step and decision time were not run with m
 
 ## CPU
 
-One ngspice run uses one thread. The times below come from the whole run of commit 3c3bfed, on
+One ngspice run uses one thread. The times below come from the whole run of commit f44cb9f, on
 this 8-core machine with every core busy, so a wall time is at least the run's CPU time. The trim,
 trim_range, model and flow benches print their own CPU time. The benches of the comparator and of
 single blocks solve with KLU and the trapezoidal rule, but for the .noise deck, which ngspice does
@@ -192,27 +191,21 @@ method and the default solver (doc/failures.rst, section Whole run over the CI l
 
 | Bench | Runs in CI | Simulated per run | Time per run | Plan's budget |
 |---|---|---|---|---|
-| convert | 1 | 1.7 us | 15 min wall | 13 min |
+| convert | 1 | 1.7 us | 16 min wall | 13 min |
 | dc16 | 6 | the production trim, the model's block runs, then 1.7 us | 19 to 21 min wall | 14 min |
 | gates | 1 | 0.4 us with RTL, then 0.4 us with kit cells | 23 min wall | 23 min |
-| trim | 60 | 1.6 to 1.8 us of extracted comparator in one ngspice process | 3.48, 3.79 and 3.90 CPU min, the means at tt, ss and ff | 2 min |
-| trim_range | 3, and 3 under the trim fault | 3.4 to 3.9 us | 7.9, 9.0 and 8.8 CPU min | 3.5 min |
-| model | 6, and 3 under the model fault | matching, step, sampler, regeneration, .noise and the production trim, then the model | 8.8 to 11.1 CPU min | 2 min |
+| trim | 60 | 1.6 to 1.8 us of extracted comparator in one ngspice process | 3.17, 3.58 and 3.65 CPU min, the means at tt, ss and ff | 2 min |
+| trim_range | 3, and 3 under the trim fault | 3.4 to 4.0 us | 6.7, 8.0 and 7.8 CPU min | 3.5 min |
+| model | 6, and 3 under the model fault | matching, step, sampler, regeneration, .noise and the production trim, then the model | 7.9 to 10.2 CPU min | 2 min |
 | start | 3, and 3 under the start fault | 0.33 us twice, each from its own operating point | 6 min wall | none |
-| flow | 1 | the stock flow on the controller, two corners timed | 1.3 CPU min | 5 min |
+| flow | 1 | the stock flow on the controller, two corners timed | 1.2 CPU min | 5 min |
 
-A production trim takes 66 to 75 decisions where it took about 114 with full majorities. The whole
-`.ci/run` of commit a788fd6, before the change of solver, took 7,414 s, over the 7,200 s that the
-project's CI allows. The run of 3c3bfed took 3,905 s for the models configuration's rows, against
-4,904 s at a788fd6, and 1,724 s for its planted faults, 5,719 s in all, and ended with exit 0 and
-both configurations SIGNOFF OPEN. The 35 minutes that the work aimed at are out of reach with these benches.
-
-The change of method moved a few figures of the comparator's benches. In the run of 3c3bfed,
-trim_range reads 32.49, 32.72 and 31.95 mV and worst_residual 1.852, 2.559 and 1.612 mV at
-tt_1v20_27c, ss_1v08_0c and ff_1v32_85c (extracted), and decision_time 1.177, 1.971 and 0.849 ns.
-residual_offset reads 0.036 to 0.543, 0.066 to 0.990 and 0.096 to 1.772 mV, with the same worst
-die, and offset_before_trim at ss_1v08_0c starts at -2.471 mV. Every other row reads as in the
-table under Results.
+A production trim takes 66 to 72 decisions in this run, where it took about 114 with full
+majorities. The whole `.ci/run` of commit a788fd6, before the change of solver, took 7,414 s, over
+the 7,200 s that the project's CI allows. The run of f44cb9f took 3,738 s for the models
+configuration's rows and 1,796 s for its planted faults, 5,627 s in all, and ended with exit 0 and
+both configurations SIGNOFF OPEN. The 35 minutes that the work aimed at are out of reach with
+these benches.
 
 ## Use
 
