@@ -156,10 +156,9 @@ bench, a row of the project's own, starts the converter at time zero with RST_N 
 at +0.9 and then -0.9 V. Every start found its operating point directly and read 1023 or 0 from its
 first conversion on, at the three corners in this run, and at the six crossings by hand before the
 trim was drawn as tiles. The power_up bench, which starts from supplies at 0 V, found its operating
-point at tt_1v20_27c in this run only through ngspice's transient fallback, where it had found it
-directly before the tiles; its row reads 0 LSB at every corner, and no row holds how its
-operating point is found. The datasheet's section Start and reset gives
-the reset state.
+point at tt_1v20_27c and ss_1v08_0c in this run only through ngspice's transient fallback, where it
+had found it directly before the tiles. Its row reads 0 LSB at every corner, and no row holds how
+its operating point is found. The datasheet's section Start and reset gives the reset state.
 
 The drawn comparator passes the kit's DRC with no error and matches its schematic in LVS, and its
 wiring and area rows are given under Layout. The six planted faults are short_pair_tail (the input
