@@ -773,7 +773,7 @@ the following.
   its area budget (6,359 µm² against 3,000 µm²). dip and din are balanced within 0.21 fF, which is
   what the decision time depends on most.
 * sampler_stress, a row of the project's own, reads 1.3235 V at ff_1v32_85c against 1.32 V after
-  seven recorded attempts, and 1.3386 V at ss_1v32_0c and 1.3222 V at ff_1v32_0c among the
+  the attempts recorded in Design failures, and 1.3386 V at ss_1v32_0c and 1.3222 V at ff_1v32_0c among the
   crossings (Design failures, section Sampler stress after three more attempts).
 * residual_offset_stretch is a stretch row and gates nothing. 6 of the 60 residuals lie above
   0.75 mV (Results).

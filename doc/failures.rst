@@ -565,10 +565,10 @@ reaches its Metal4 track whatever the bar length.
 By hand on the extracted block, full trim changed by 0.72, 0.91 and 0.59 mV between the common modes
 at tt_1v20_27c, ss_1v08_0c and ff_1v32_85c, the input tail changed 3.21 % relative to the trim foot
 at ss_1v08_0c against 4.65 % (comparator_tail), and the decision at ss_1v08_0c took 1.972 ns against
-1.966 ns. trim_range read worst_residual at 1.539, 1.784 and 1.924 mV, against 1.852, 2.559 and
-1.612 mV in the whole run of 3c3bfed, so the row still misses. The largest step is still the 7 to 8
-carry, 1.67 mV at tt_1v20_27c, and the drift left at ss_1v08_0c and ff_1v32_85c is that of code 31
-at 0.573 V.
+1.966 ns. trim_range read worst_residual at 1.539, 1.784 and 1.924 mV, as did the whole run at
+f44cb9f, against 1.852, 2.559 and 1.612 mV in the whole run of 3c3bfed, so the row still misses. The
+largest step is still the 7 to 8 carry, 1.67 mV at tt_1v20_27c, and the drift left at ss_1v08_0c and
+ff_1v32_85c is that of code 31 at 0.573 V.
 
 Flip points that depend on the decision's place
 -----------------------------------------------

@@ -140,7 +140,7 @@ held.
 Two rows are missed, and signoff/pending lists each with its figure. worst_residual, a row of the
 project's own, is missed at every corner by the 7 to 8 carry, 1.67 to 1.71 mV, and by the drift of
 full trim held at 0.573 V, 0.70 to 1.07 mV. sampler_stress, a row of the project's own, is missed
-after seven recorded attempts. residual_offset is met on all 60 dies, at most 0.960 mV, where the
+after the attempts recorded in doc/failures.rst. residual_offset is met on all 60 dies, at most 0.960 mV, where the
 narrower pair of the previous whole run (3c3bfed) left one die at 1.772 mV.
 residual_offset_stretch gates nothing, and 6 of its 60 residuals lie above 0.75 mV. Before the trim
 was drawn as tiles the worst die read 2.707 mV and worst_residual 2.77 to 3.90 mV.
@@ -192,7 +192,7 @@ method and the default solver (doc/failures.rst, section Whole run over the CI l
 |---|---|---|---|---|
 | convert | 1 | 1.7 us | 16 min wall | 13 min |
 | dc16 | 6 | the production trim, the model's block runs, then 1.7 us | 19 to 21 min wall | 14 min |
-| gates | 1 | 0.4 us with RTL, then 0.4 us with kit cells | 23 min wall | 23 min |
+| gates | 1 | 0.4 us with RTL, then 0.4 us with kit cells | 22 min wall | 23 min |
 | trim | 60 | 1.6 to 1.8 us of extracted comparator in one ngspice process | 3.17, 3.58 and 3.65 CPU min, the means at tt, ss and ff | 2 min |
 | trim_range | 3, and 3 under the trim fault | 3.4 to 4.0 us | 6.7, 8.0 and 7.8 CPU min | 3.5 min |
 | model | 6, and 3 under the model fault | matching, step, sampler, regeneration, .noise and the production trim, then the model | 7.9 to 10.2 CPU min | 2 min |
