@@ -99,6 +99,7 @@ extract: layout
 # each block's shortest bench at the crossings of the process, supply, temperature and passive corners, outside CI
 crossings: setup rtl extract
 	signoff sim -j $(JOBS) --out build/crossings crossings/crossings.toml sampler_stress dac_step decision convert --corner ss_1v32_0c,ss_1v08_85c,ff_1v08_85c,ff_1v32_0c,ff_wcs_1v20_27c,ss_bcs_1v20_27c
+	signoff sim --out build/crossings/trim_range crossings/crossings.toml trim_range --corner ss_1v08_85c
 
 # The matching bench needs mismatch draws, and signoff sim draws at least two, so the model
 # runs on the pair that SEED picks.

@@ -14,6 +14,12 @@ MAGNITUDES = (0, 1, 2, 3, 4, 7, 8, 15, 16, 31)
 SEARCH_MV = 40.0
 STEP_MV = 1.2
 HELD_HALF_WIDTH_MV = 1.5
+# Production trims on the polarity decision, the first of each conversion, and the nine after
+# it follow a low phase of 3.1 ns where it follows the clock gate's six idle cycles. The ends
+# of the span are read at it alone, the rest at the later nine.
+POLARITY = (0,)
+LATER = tuple(range(1, 10))
+POLARITY_HALF_WIDTH_MV = 1.5
 
 
 @dataclasses.dataclass
@@ -22,12 +28,15 @@ class Measurement:
 
     flips holds the chain of each TRIM5 value at the corner and 0.600 V, by magnitude.
     low holds zero and full trim of each sign at the corner and 0.573 V, and production
-    the same three codes at 1.2 V and 27 C, 0.600 V. Codes are 0, 31 and 63.
+    the same three codes at 1.2 V and 27 C, 0.600 V. polarity holds the three codes at the
+    corner and 0.600 V read at the polarity decision, the rest being read at the later
+    decisions. Codes are 0, 31 and 63.
     """
 
     flips: dict
     low: dict
     production: dict
+    polarity: dict
 
 
 def steps(flips):
@@ -63,9 +72,18 @@ def measure(comparator, vdd, temp):
     """
     high, low = trim.COMMON_MODES
     comparator.conditions(vdd, temp)
+    comparator.places = LATER
     zero = trim.flip_point(comparator, 0, high, 0.0, SEARCH_MV / 4)
     flips = {sign: chain(comparator, sign, zero, high) for sign in (0, 1)}
     at_corner = ends(flips)
+
+    comparator.places = POLARITY
+    at_polarity = {
+        code: trim.flip_point(comparator, code, high, flip, POLARITY_HALF_WIDTH_MV)
+        for code, flip in at_corner.items()
+    }
+    comparator.places = LATER
+
     at_low = {code: trim.flip_point(comparator, code, low, flip, 1.0) for code, flip in at_corner.items()}
 
     production = (trim.PRODUCTION_VDD, trim.PRODUCTION_TEMP)
@@ -77,25 +95,30 @@ def measure(comparator, vdd, temp):
             code: trim.flip_point(comparator, code, high, flip, HELD_HALF_WIDTH_MV)
             for code, flip in at_corner.items()
         }
-    return Measurement(flips, at_low, at_production)
+    return Measurement(flips, at_low, at_production, at_polarity)
 
 
 def figures(measurement):
     """Printed figures of a measurement; a missing or non-finite flip point fails."""
     flips, low, production = measurement.flips, measurement.low, measurement.production
+    polarity = measurement.polarity
     for sign in (0, 1):
         missing = [m for m in MAGNITUDES if m not in flips.get(sign, {})]
         if missing:
             raise ValueError(f"no flip point of TRIM5 at {sign} for magnitudes {missing}")
-    for name, table in (("0.573 V", low), ("production", production)):
+    for name, table in (("0.573 V", low), ("production", production), ("polarity", polarity)):
         if sorted(table) != [0, 31, 63]:
             raise ValueError(f"the {name} flip points must be those of codes 0, 31 and 63")
-    values = [*low.values(), *production.values(), *(f for sign in (0, 1) for f in flips[sign].values())]
+    values = [
+        *low.values(), *production.values(), *polarity.values(),
+        *(f for sign in (0, 1) for f in flips[sign].values()),
+    ]
     if not all(math.isfinite(value) for value in values):
         raise ValueError("a flip point is not a finite number")
 
     corner = ends(flips)
     spans = [abs(corner[code] - corner[0]) for code in (31, 63)]
+    spans_polarity = [abs(polarity[code] - polarity[0]) for code in (31, 63)]
     spans_low = [abs(low[code] - low[0]) for code in (31, 63)]
     spans_production = [abs(production[code] - production[0]) for code in (31, 63)]
     largest = max(max(steps(flips[sign])) for sign in (0, 1))
@@ -107,7 +130,10 @@ def figures(measurement):
     # a held code drifts by an amount that runs from that of code 0 to that of full trim
     drift = max(abs(table[code] - production[code]) for table in (corner, low) for code in (0, 31, 63))
     return {
-        "range_mv": min(spans),
+        "range_mv": min(*spans, *spans_polarity),
+        "polarity_range_mv": min(spans_polarity),
+        "later_range_mv": min(spans),
+        "polarity_apart_mv": max(abs(polarity[code] - corner[code]) for code in (0, 31, 63)),
         "largest_step_mv": largest,
         "mean_step_mv": sum(spans) / 62,
         "full_shift_600_mv": min(spans),
@@ -136,6 +162,8 @@ def main():
         print(f"  flip points of TRIM5 at {sign} by magnitude: {listed}")
     production = ", ".join(f"{code}: {flip:+.3f}" for code, flip in measurement.production.items())
     print(f"  flip points at {trim.PRODUCTION_VDD} V, {trim.PRODUCTION_TEMP:.0f} C and {high:.3f} V by code: {production}")
+    polarity = ", ".join(f"{code}: {flip:+.3f}" for code, flip in measurement.polarity.items())
+    print(f"  flip points at the polarity decision and {high:.3f} V by code: {polarity}")
     for name, value in figures(measurement).items():
         print(f"{name} = {value:.3f}")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime

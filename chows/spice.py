@@ -92,6 +92,11 @@ def read_time(decision):
     return (cycle + 1) * BIT_PERIOD_NS + READ_AFTER_FALL_NS
 
 
+def next_place(decision):
+    """Place in its conversion of the decision after decision (-1 before the first)."""
+    return (decision + 1) % DECISIONS_PER_CONVERSION
+
+
 def decisions_within(ns):
     """Decisions of the gated clock that take at least ns."""
     conversion_ns = CYCLES_PER_CONVERSION * BIT_PERIOD_NS
@@ -120,8 +125,10 @@ class Ngspice(Comparator):
     each decision, the decision is read and the inputs are altered for the next one. A new
     code is set on the pins without a reset and the taps settle before the next read. New
     conditions need a reset and a new operating point, after which the bias and the taps
-    settle longer. transient_ns counts the simulated time, which the bench keeps under its
-    budget, and settling_decisions the decisions that were not read.
+    settle longer. With places set, only the decisions at those places of each conversion are
+    read (0 for the polarity decision) and the others run past at the same input.
+    transient_ns counts the simulated time, which the bench keeps under its budget, and
+    settling_decisions the decisions that were not read.
     """
 
     def __init__(self, folder, header, netlist, vdd, temp, command=("ngspice", "-p")):
@@ -237,7 +244,14 @@ class Ngspice(Comparator):
             self._inputs(differential_mv, common_mode)
             if code != self.code:
                 self._set_code(code)
-        return [self._advance() for _ in range(count)]
+        return [self._read() for _ in range(count)]
+
+    def _read(self):
+        if self.places is not None:
+            while next_place(self.decision) not in self.places:
+                self._advance()
+                self.settling_decisions += 1
+        return self._advance()
 
     def ones(self, code, differential_mv, common_mode, count):
         # A transient that stops on too small a time step is started again from a reset with

@@ -18,7 +18,13 @@ RAISING_SIGN = 1
 
 
 class Comparator:
-    """One decision source, transistors or a stand-in."""
+    """One decision source, transistors or a stand-in.
+
+    places, where set, limits the decisions read to those places of a conversion, 0 being
+    the polarity decision.
+    """
+
+    places = None
 
     def conditions(self, vdd, temp):
         """Supply and temperature of the decisions that follow."""
@@ -35,11 +41,13 @@ class StandIn(Comparator):
     threshold by step_mv, raised for TRIM5 low and lowered for TRIM5 high, and the
     threshold moves by drift_mv_per_v for each volt the common mode falls below 0.6 V.
     The offset moves by offset_mv_per_c and the step by step_pct_per_c for each degree
-    away from 27 C, and steps lists per-magnitude step sizes where they are unequal.
+    away from 27 C, and steps lists per-magnitude step sizes where they are unequal. Where
+    only the polarity decision is read, the trim's shift is polarity_ratio of the others'.
     """
 
     def __init__(self, offset_mv, step_mv, noise_mv=0.0, seed=1, drift_mv_per_v=0.0,
-                 sign_raises=RAISING_SIGN, offset_mv_per_c=0.0, step_pct_per_c=0.0, steps=None):
+                 sign_raises=RAISING_SIGN, offset_mv_per_c=0.0, step_pct_per_c=0.0, steps=None,
+                 polarity_ratio=1.0):
         self.offset_mv = offset_mv
         self.step_mv = step_mv
         self.noise_mv = noise_mv
@@ -48,6 +56,7 @@ class StandIn(Comparator):
         self.offset_mv_per_c = offset_mv_per_c
         self.step_pct_per_c = step_pct_per_c
         self.steps = steps
+        self.polarity_ratio = polarity_ratio
         self.temp = PRODUCTION_TEMP
         self.random = random.Random(seed)
 
@@ -59,6 +68,8 @@ class StandIn(Comparator):
             shift = magnitude * self.step_mv
         else:
             shift = sum(self.steps[:magnitude])
+        if self.places == (0,):
+            shift *= self.polarity_ratio
         return shift * (1 + self.step_pct_per_c / 100 * (self.temp - PRODUCTION_TEMP))
 
     def threshold_mv(self, code, common_mode):

@@ -327,6 +327,39 @@ def test_settling_counts_whole_decisions_of_the_gated_clock():
     assert spice.read_time(spice.decisions_within(spice.SETTLE_AFTER_RESET_NS)) >= spice.SETTLE_AFTER_RESET_NS
 
 
+def counted(places, decision):
+    """An ngspice back end whose transient only counts the decisions it runs to."""
+    comparator = spice.Ngspice.__new__(spice.Ngspice)
+    comparator.places = places
+    comparator.decision = decision
+    comparator.settling_decisions = 0
+
+    def advance():
+        comparator.decision += 1
+        return comparator.decision
+
+    comparator._advance = advance
+    return comparator
+
+
+def test_polarity_decisions_are_the_first_of_each_conversion():
+    comparator = counted((0,), 3)
+    assert [comparator._read() for _ in range(3)] == [10, 20, 30]
+    assert comparator.settling_decisions == 6 + 9 + 9
+
+
+def test_later_decisions_pass_over_the_polarity_decision():
+    comparator = counted(tuple(range(1, 10)), 8)
+    assert [comparator._read() for _ in range(3)] == [9, 11, 12]
+    assert comparator.settling_decisions == 1
+
+
+def test_every_place_is_read_without_places():
+    comparator = counted(None, 8)
+    assert [comparator._read() for _ in range(3)] == [9, 10, 11]
+    assert comparator.settling_decisions == 0
+
+
 def test_dead_ngspice_fails_clearly(tmp_path):
     with pytest.raises(RuntimeError, match="ngspice ended"):
         spice.Ngspice(tmp_path, "header.spice", "cells.spice", 1.2, 27.0, command=("false",))

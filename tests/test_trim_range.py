@@ -13,11 +13,16 @@ def uniform(zero, step, sign):
     return {m: zero + direction * step * m for m in trim_range.MAGNITUDES}
 
 
-def measurement(step=1.0, production_step=1.0, low_step=1.0, zero=0.0, production_zero=0.0, low_zero=0.0):
+def ends(zero, step):
+    return {0: zero, 31: zero - 31 * step, 63: zero + 31 * step}
+
+
+def measurement(step=1.0, production_step=1.0, low_step=1.0, zero=0.0, production_zero=0.0, low_zero=0.0,
+                polarity_step=1.0):
     flips = {sign: uniform(zero, step, sign) for sign in (0, 1)}
-    low = {0: low_zero, 31: low_zero - 31 * low_step, 63: low_zero + 31 * low_step}
-    production = {0: production_zero, 31: production_zero - 31 * production_step, 63: production_zero + 31 * production_step}
-    return trim_range.Measurement(flips, low, production)
+    return trim_range.Measurement(
+        flips, ends(low_zero, low_step), ends(production_zero, production_step), ends(zero, polarity_step)
+    )
 
 
 def test_a_known_comparator_at_a_hot_corner():
@@ -79,6 +84,38 @@ def test_the_common_mode_counts_in_the_drift_and_the_shift():
     assert figures["full_shift_573_mv"] == pytest.approx(31.62)
 
 
+def test_a_weaker_polarity_decision_of_a_known_comparator():
+    comparator = trim.StandIn(-1.5, step_mv=1.0, polarity_ratio=0.9)
+    figures = trim_range.figures(trim_range.measure(comparator, 1.08, 85.0))
+    assert figures["polarity_range_mv"] == pytest.approx(27.9, abs=2 * TOLERANCE)
+    assert figures["later_range_mv"] == pytest.approx(31.0, abs=2 * TOLERANCE)
+    assert figures["range_mv"] == pytest.approx(27.9, abs=2 * TOLERANCE)
+    assert figures["polarity_apart_mv"] == pytest.approx(3.1, abs=2 * TOLERANCE)
+    # the steps and the drift are read at the later decisions alone
+    assert figures["largest_step_mv"] == pytest.approx(1.0, abs=2 * TOLERANCE)
+
+
+def test_the_range_is_the_smaller_of_the_two_places_in_either_order():
+    weaker = trim_range.figures(measurement(polarity_step=0.95))
+    assert weaker["range_mv"] == pytest.approx(29.45)
+    assert weaker["polarity_range_mv"] == pytest.approx(29.45)
+    assert weaker["later_range_mv"] == pytest.approx(31.0)
+    stronger = trim_range.figures(measurement(polarity_step=1.05))
+    assert stronger["range_mv"] == pytest.approx(31.0)
+    assert stronger["polarity_range_mv"] == pytest.approx(32.55)
+    assert stronger["polarity_apart_mv"] == pytest.approx(1.55)
+
+
+def test_the_smaller_polarity_span_of_either_sign():
+    for code, other in ((31, 63), (63, 31)):
+        m = measurement()
+        m.polarity[code] *= 0.9
+        m.polarity[other] *= 1.02
+        figures = trim_range.figures(m)
+        assert figures["polarity_range_mv"] == pytest.approx(27.9)
+        assert figures["polarity_apart_mv"] == pytest.approx(3.1)
+
+
 def test_a_missing_or_garbled_flip_point_fails():
     m = measurement()
     del m.flips[1][8]
@@ -90,6 +127,14 @@ def test_a_missing_or_garbled_flip_point_fails():
         trim_range.figures(m)
     m = measurement()
     m.low[31] = math.nan
+    with pytest.raises(ValueError):
+        trim_range.figures(m)
+    m = measurement()
+    del m.polarity[0]
+    with pytest.raises(ValueError):
+        trim_range.figures(m)
+    m = measurement()
+    m.polarity[63] = math.inf
     with pytest.raises(ValueError):
         trim_range.figures(m)
 
