@@ -14,9 +14,9 @@ MAGNITUDES = (0, 1, 2, 3, 4, 7, 8, 15, 16, 31)
 SEARCH_MV = 40.0
 STEP_MV = 1.2
 HELD_HALF_WIDTH_MV = 1.5
-# Production trims on the polarity decision, the first of each conversion, and the nine after
-# it follow a low phase of 3.1 ns where it follows the clock gate's six idle cycles. The ends
-# of the span are read at it alone, the rest at the later nine.
+# Production trims on the polarity decision, the first of each conversion, which DOUT9 carries.
+# The ends of the span are read at it alone and again at the nine decisions after it, and the
+# rest at those nine.
 POLARITY = (0,)
 LATER = tuple(range(1, 10))
 POLARITY_HALF_WIDTH_MV = 1.5

@@ -28,6 +28,11 @@ xclock_out_p clock clock_bar vdd vdd sg13_lv_pmos w=12u l=0.13u ng=12 as=2.58p a
 xtail tail bias foot vss sg13_lv_nmos w=168u l=0.5u ng=84 as=32.52p ad=31.92p ps=204.5u pd=199.9u
 * 18 uA a micron, under 10 mV drop at ss
 xfoot foot clock vss vss sg13_lv_nmos w=21u l=0.13u ng=21 as=4.14p ad=4.14p ps=30.28u pd=30.28u
+* Four bias fingers across the foot hold about 20 uA through the pair in the low phase, so that
+* the tail settles within each low phase. Without them it floats up for as long as the clock is
+* stopped, and the polarity decision after the six idle cycles started late and took a trim
+* 10 to 17 % weaker than the nine decisions after it.
+xfoot_keeper foot bias vss vss sg13_lv_nmos w=8u l=0.5u ng=4 as=1.52p ad=2.72p ps=9.52u pd=18.72u
 * 16 fingers of 1 um, four to each quarter of the common centroid, so that dip and din stay a few
 * microns long. At 0.675 um a finger the full-trim shift grew 5.6 % when the common mode fell from
 * 0.600 to 0.573 V at ss_1v08_0c (schematic), and a held code drifted with it, against under 3 % here.
@@ -40,6 +45,10 @@ xprecharge_n din clock vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 as=0.54p ad=0.38p 
 * trim pair
 * each tile's tail shares one foot, 18 uA a micron
 xtrim_foot trim_foot clock vss vss sg13_lv_nmos w=9u l=0.13u ng=9 as=1.86p ad=1.86p ps=13.72u pd=13.72u
+* Half the pair's keeper, about 0.3 uA a tile in the low phase, for the same reason. With no
+* keeper here the polarity decision's trim was 39 % weaker, and with one as wide as the pair's
+* 6 % weaker: the tiles must settle as fast as the pair, relative to their current.
+xtrim_foot_keeper trim_foot bias vss vss sg13_lv_nmos w=4u l=0.5u ng=4 as=0.76p ad=1.06p ps=5.52u pd=8.12u
 
 * The trim is 31 like tiles, and segment k is 2^k of them joined by its gate lines. A tile is a
 * 2.4 um tail finger at the input pair's current density, 5.4 uA, with a p unit and an n unit of

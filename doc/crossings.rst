@@ -84,6 +84,11 @@ Benches and rows
      - comparator and trim
      - decision time at 1 mV, the specification's row (delay_ns)
      - 2 ns
+   * - trim_range, at ss_1v08_85c only
+     - comparator and trim
+     - smaller trim span at the polarity decision (polarity_range_mv), and at either place
+       (range_mv)
+     - at least 30 mV
    * - convert
      - whole circuit with the RTL controller
      - sixteen DC inputs, untrimmed, worst distance from the best-fit line (inl_lsb)
@@ -102,8 +107,9 @@ The sampler_stress and dac_step figures below come from the first run of ``make 
 (``signoff sim -j 3 crossings/crossings.toml sampler_stress``) once the sampler took RST_N and
 the bench started in reset, which gives it a true operating point, and read the same figures
 within 0.3 mV (ss_1v32_0c 1.3386 V, ss_1v08_85c 1.1730 V, ff_1v08_85c 1.1177 V, ff_1v32_0c
-1.3222 V, ff_wcs_1v20_27c 1.2347 V, ss_bcs_1v20_27c 1.2168 V). The decision and convert figures come from runs on the comparator as
-it is now drawn and extracted.
+1.3222 V, ff_wcs_1v20_27c 1.2347 V, ss_bcs_1v20_27c 1.2168 V). The decision and trim_range
+figures come from runs on the comparator as it is now drawn and extracted, and the convert and
+start figures from runs before its foot keepers were added.
 
 .. list-table:: sampler_stress
    :header-rows: 1
@@ -228,30 +234,36 @@ phase, which is common to both sides of the converter.
      - delay_ns
      - Row
    * - ss_1v32_0c
-     - 1.538
+     - 1.102
      - met
    * - ss_1v08_85c
-     - 1.669
+     - 1.424
      - met
    * - ff_1v08_85c
-     - 0.985
+     - 0.853
      - met
    * - ff_1v32_0c
-     - 0.892
+     - 0.722
      - met
    * - ff_wcs_1v20_27c
-     - 0.995
+     - 0.819
      - met
    * - ss_bcs_1v20_27c
-     - 1.440
+     - 1.168
      - met
 
 The decision figures come from ``signoff sim -j 6 crossings/crossings.toml decision`` at the six
-crossings, on the extracted comparator as it is now drawn, clocked through sg13g2_lgcp_1 and 15 fF
-with dec loaded by the controller's four gate inputs and 8 fF. Before the trim was drawn as like
-tiles they read 0.868 to 1.654 ns, up to 0.08 ns less. The first drawing, routed on tracks
-and spines, missed the 2 ns row at ss_1v32_0c (2.176 ns), ss_1v08_85c (2.311 ns) and
-ss_bcs_1v20_27c (2.029 ns) with a kinder clock and load.
+crossings, on the extracted comparator with its foot keepers, clocked through sg13g2_lgcp_1 and 15
+fF with dec loaded by the controller's four gate inputs and 8 fF. Before the keepers were added they
+read 0.892 to 1.669 ns, because each tail then started a decision from a higher level. The first
+drawing, routed on tracks and spines, missed the 2 ns row at ss_1v32_0c (2.176 ns), ss_1v08_85c
+(2.311 ns) and ss_bcs_1v20_27c (2.029 ns) with a kinder clock and load.
+
+trim_range runs at ss_1v08_85c alone (``signoff sim crossings/crossings.toml trim_range --corner
+ss_1v08_85c``), the crossing where the polarity decision's span was smallest, 25.91 mV, before the
+keepers were added. On the extracted comparator with the keepers it read 32.23 mV at the polarity
+decision and 33.19 mV at the later decisions, so both rows are met (Datasheet, section Trim
+characteristic).
 
 .. list-table:: convert, extracted comparator, hand floorplan
    :header-rows: 1
@@ -293,12 +305,14 @@ ss_bcs_1v20_27c (2.029 ns) with a kinder clock and load.
      - met
 
 The convert figures come from ``signoff sim -j 6 crossings/crossings.toml convert`` at the six
-crossings, untrimmed and without mismatch. Every conversion reads codes 25 to 998 for the sixteen
+crossings, untrimmed and without mismatch, on the comparator as drawn before its foot keepers were
+added, and were not run again with them. Every conversion reads codes 25 to 998 for the sixteen
 inputs from -0.84 to +0.84 V. The power is that of the macro's VDD with the RTL controller, so it
 leaves out the controller's kit cells.
 
 The start bench was run at the six crossings by hand (``signoff sim -j 4 crossings/crossings.toml
-start``, extracted comparator) once the samplers held their top plates at VREF in reset. Every
+start``, extracted comparator before its foot keepers) once the samplers held their top plates at
+VREF in reset, and was not run there again with the keepers. Every
 start found its operating point directly and read 1023 at +0.9 V and 0 at -0.9 V from the first
 conversion on, so no start failed at any crossing. With the top plates held at VDD the same bench
 had failed the start at -0.9 V at ss_1v32_0c, whose first decision was not made (Design failures,

@@ -301,3 +301,9 @@ the design yet, and its row says so.
        transistors and takes a search from 96 decisions to 48 to 54.
      - tests/test_trim.py (the code of sixteen decisions, and the decisions counted), and the
        CPU of each bench in the whole run.
+   * - 37
+     - After six idle cycles every tail node had floated up, and the polarity decision spanned
+       25.91 mV at ss_1v08_85c.
+     - serious
+     - A keeper on the tail bias across each foot.
+     - trim_range_polarity, three corners and ss_1v08_85c.

@@ -582,6 +582,45 @@ after the clock gate's six idle cycles said 1 from +29.3 mV, the second and thir
 mV, and the fourth to tenth turned between +29.6 and +30.2 mV. Code 31 gave the mirror of this. A
 flip point at full trim can therefore be off by about 1 mV, as can the steps, drifts and residuals
 taken from such points. A ladder of a tenth of the resistance and a bias diode four times as wide on
-a quarter of the resistor both left the first decision apart from the rest. This is not repaired.
-Either the comparator is clocked through the idle cycles, or the benches read each flip point at
-fixed places of the conversion, at a cost in CPU time that the CI limit does not allow at present.
+a quarter of the resistor both left the first decision apart from the rest. trim_range now reads
+the ends of the span at the polarity decision alone and everything else at the nine decisions after
+it, and the cause is mended by the keepers of the next section.
+
+Polarity decision after the idle cycles
+---------------------------------------
+
+On the extracted block, read at the polarity decision alone, the trim spanned 28.59, 27.55 and 28.45
+mV at tt_1v20_27c, ss_1v08_0c and ff_1v32_85c and 25.91 mV at the crossing ss_1v08_85c, against
+31.32 to 31.96 mV for the nine decisions after it, and at full trim it flipped 3.49 to 5.88 mV from
+them (trim_range by hand at 4f5735b, no mismatch). Production trims on that decision. The clock gate
+stops the comparator for six bit cycles before it, and through them every tail node floats up from
+the precharged dip and din. Before the polarity decision at code 63 and ss_1v08_85c the pair's tail
+stood at 419 mV and a tile's at 452 mV, against 330 and 344 mV before the later decisions, and the
+tail bias at 371 mV against 363 to 406 mV, which each decision pumps up (probe deck by hand,
+extracted). The tiles then started later against the pair and gave less trim.
+
+Three kinds of change were simulated by hand on the extracted netlist, reading code 31 at both places at
+ss_1v08_85c. Clocking the comparator in every bit cycle brought the polarity decision within about
+1 % of the others, but the comparator then evaluates up to the sampling instant, and the charge
+that its pair holds in inversion is sampled with the input. The convert bench at tt_1v20_27c read
+codes 20 to 1003 against 25 to 998, a gain error of 2.96 % against about 2.0 %, which the model's
+block runs do not carry, and the decision bench's power rose by 44 µW. Clocking it in every cycle
+but the one that ends at the sampling instant left the polarity decision 9.3 % weaker. A keeper
+across each foot, an NMOS on the tail bias that holds a small current through the pair or the tiles
+in the low phase, settles every tail node within each low phase. A keeper of 8 µm on the pair's foot
+alone made the polarity decision 39 % weaker, and 8 µm on the tiles' foot alone 12 % stronger. With
+both, the gap was 5.6 % for 8 and 8 µm and 3.7 % for 16 and 8 µm. What remains follows the drift of
+the bias and of the level taps over the conversion: with 16 and 8 µm, a bias capacitor ten times as
+large left 1.8 % and tap capacitors ten times as large 0.6 %, at an area that the block does not
+have.
+
+The comparator now has keepers of 8 µm on the pair's foot and 4 µm on the tiles' foot, drawn at the
+right end of both tail rows and at the left of the foot row inside the block's outline, with DRC and
+LVS clean. They draw about 33 µA in each low phase at typical, where the decision bench's idle
+current rose from 8.3 to 41.4 µA. By hand on the extracted block
+(signoff sim of trim_range, no mismatch), the polarity decision spans 34.01, 32.30 and 35.43 mV at
+the three corners and 32.23 mV at ss_1v08_85c, 1.4 to 2.9 % less than the later decisions, and
+flips 0.59 to 0.96 mV from them at full trim. The tails now start each decision lower, and the
+decision at ss_1v08_0c took 1.569 ns against 1.974 ns. A step of the trim is 3 to 13 % larger, and
+the held code's drift at ff_1v32_85c grew from 1.07 to 1.21 mV, so worst_residual there reads 2.08
+mV against 1.94 mV at 4f5735b.

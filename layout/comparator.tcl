@@ -8,6 +8,9 @@ set sizes {
     clock_out_p    pmos 1    0.13 12 clock      clock_bar  vdd
     foot           nmos 1    0.13 21 foot       clock      vss
     trim_foot      nmos 1    0.13 9  trim_foot  clock      vss
+    trim_foot_keeper nmos 1  0.5  4  trim_foot  bias       vss
+    foot_keeper_a  nmos 2    0.5  2  foot       bias       vss
+    foot_keeper_b  nmos 2    0.5  2  foot       bias       vss
     tail_a         nmos 2    0.5  42 tail       bias       foot
     tail_b         nmos 2    0.5  42 tail       bias       foot
     bias_diode     nmos 2    0.5  1  bias       bias       vss
@@ -552,6 +555,7 @@ set drain -0.05
 set body 0.6
 set gate 2.75
 set gate_high 3.25
+device trim_foot_keeper -16.5 $body $drain tie $gate
 device trim_foot  -10.99 $body $drain tie $gate
 device foot        -5.5  $body $drain tie $gate
 device clock_out_n  6.51 $body $drain tie $gate
@@ -597,8 +601,11 @@ dummy tail_dummy_1 -22.19 $body left
 device bias_diode  -20.41 $body $source tie $gate
 device tail_a      -18.63 $body $drain $source $gate
 dummy tail_dummy_2  19.23 $body right
+device foot_keeper_a 21.6  $body $source tie $gate
 ptie -33.0 28.5 $row_tie
 bridge bias_diode tail_a G
+bridge tail_a foot_keeper_a G
+bridge tail_a foot_keeper_a S D
 
 set row_tie 10.1
 set drain 12.25
@@ -608,13 +615,16 @@ set gate 15.9
 dummy tail_dummy_3 -20.41 $body left
 device tail_b      -18.63 $body $drain $source $gate
 dummy tail_dummy_4  19.23 $body right
+device foot_keeper_b 21.6  $body $source tie $gate
 ptie -33.0 29.4 $row_tie
+bridge tail_b foot_keeper_b S D
 
 # bias, on the left edge from both tail rows' gates and the diode up to its resistor
 tap bias_diode D -33.5
 tap bias_diode G -33.5
 tap tail_b G -33.5
-vstrap m3 -33.5 4.25 45.3
+tap trim_foot_keeper G -33.5
+vstrap m3 -33.5 2.75 45.3
 
 # foot, from the foot's drain up to both tails' sources
 tap foot D -2.0

@@ -41,9 +41,12 @@ one up by bisection, and keeps the nearer. The code is then held at every supply
 The trim bench clocks the comparator through sg13g2_lgcp_1 in ten cycles of sixteen, as the
 converter does, changes codes without a reset and lets the level taps settle 60 ns after each new
 code and 200 ns after a reset. It measures the offset before trim and the residual at common modes
-of 0.600 and 0.573 V with the held code. trim_range prints the flip point of every code and
-worst_residual_mv, half the largest gap between adjacent codes plus the drift of the held code at
-the corner, which bounds the residual of every offset in range.
+of 0.600 and 0.573 V with the held code. trim_range reads the ends of the span at the polarity
+decision alone, the first decision of each conversion and the one that production trims on, and
+its other flip points at the nine decisions after it. It prints the smaller span at the polarity
+decision (polarity_range_mv, a row of the project's own), the smaller span of either place
+(range_mv, the trim_range row) and worst_residual_mv, half the largest gap between adjacent codes
+plus the drift of the held code at the corner, which bounds the residual of every offset in range.
 
 ## Comparator
 
@@ -58,6 +61,13 @@ pin, run while the comparator was sized). The tail bias comes from a diode fed t
 VREF and is decoupled by 0.5 pF of cap_cmim to vss. The first stage spends C*VDD^2 a decision
 whatever its current, so the tail carries three times the first cut's current to hold the decision
 time at slow and cold.
+
+The controller stops the comparator's clock for the six bit cycles between the last decision of a
+conversion and the polarity decision of the next. A keeper across each foot, an NMOS on the tail
+bias of 8 um for the pair and 4 um for the tiles, holds a small current through the pair and the
+tiles in the low phase, so that every tail node settles within each low phase instead of floating
+up for as long as the clock is stopped. The polarity decision then starts as the nine after it do.
+The keepers draw about 33 uA in each low phase at typical.
 
 ## Layout
 
@@ -153,8 +163,11 @@ is 20.9 fJ a conversion step on VDD alone and 24.5 fJ with VREF.
 RST_N now holds the samplers as well as the controller: while it is low each switch holds and a
 small PMOS holds its top plate at VREF, so every node of the converter has one DC state. The start
 bench, a row of the project's own, starts the converter at time zero with RST_N low and the inputs
-at +0.9 and then -0.9 V. Every start found its operating point directly and read 1023 or 0 from its
-first conversion on, at the three corners in this run, and at the six crossings by hand before the
+at +0.9 and then -0.9 V, so it holds the first conversion after a reset at those two inputs only.
+The first conversion after power-up and after every release of RST_N must be discarded, because
+after a reset the comparator's first decision can miss its bit cycle for a small input, which one
+mismatch draw did at ss_1v08_0c before the comparator's keepers were added. Every start found its
+operating point directly and read 1023 or 0 from its first conversion on, at the three corners in this run, and at the six crossings by hand before the
 trim was drawn as tiles. The power_up bench, which starts from supplies at 0 V, found its operating
 point at tt_1v20_27c and ss_1v08_0c in this run only through ngspice's transient fallback, where it
 had found it directly before the tiles. Its row reads 0 LSB at every corner, and no row holds how
