@@ -282,7 +282,7 @@ gives exactly the verdict of all sixteen. Away from a flip point the sign and ea
 nine decisions and each cleared bit eight, so a search takes 48 to 54 decisions in place of 96,
 and up to 96 only where noise splits the decisions. Each bisection takes two decisions for the
 ends of its ±1.95 mV bracket and seven halvings to 0.05 mV. A production trim with both
-bisections therefore takes about 70 decisions (66 to 75 over the 60 draws of the trim bench in
+bisections therefore takes about 70 decisions (66 to 77 over the 60 draws of the trim bench in
 the whole run, extracted comparator). Through DOUT9 at 10 MS/s each decision is one conversion of
 100 ns, so the decisions take about 7 µs, against 11.4 µs for 114 decisions with the full
 majorities. The tester's own time to set each input and code comes on top.
@@ -307,7 +307,7 @@ best-fit line of the sixteen codes crosses code 511.5. A row of the project's ow
 so the channel offset follows the comparator's held flip points at 0.600 and 0.573 V, which dc16
 prints beside it. On the six draws it lay within 0.42 mV of the nearer of them.
 
-.. list-table:: Offsets after trim (whole run at f44cb9f)
+.. list-table:: Offsets after trim (whole run at 3d17fd5)
    :header-rows: 1
 
    * - Figure
@@ -316,19 +316,19 @@ prints beside it. On the six draws it lay within 0.42 mV of the nearer of them.
      - ff_1v32_85c
      - Source
    * - residual_offset, 20 draws
-     - 0.036 to 0.604 mV
-     - 0.096 to 0.960 mV
-     - 0.076 to 0.939 mV
+     - 0.036 to 0.645 mV
+     - 0.076 to 1.000 mV
+     - 0.046 to 0.929 mV
      - extracted
    * - channel_offset_mv, two draws
      - 0.000 and 0.000 mV
-     - -0.323 and -0.216 mV
-     - -0.753 and +0.538 mV
+     - -0.431 and -0.323 mV
+     - -0.645 and -0.108 mV
      - schematic, extracted comparator
    * - trim codes of those draws
-     - 2 and 0
-     - 2 and 0
-     - 2 and 0
+     - 1 and 32
+     - 2 and 32
+     - 1 and 32
      - schematic, extracted comparator
 
 A code that moves by one at one of the sixteen inputs moves the fit's crossing by about 0.11 mV,
@@ -424,11 +424,11 @@ and the top-plate wiring. The sampled input is not scaled, so the gain from inpu
 does not correct it.
 
 The dc16 bench measures the gain error as the slope of the best-fit line through the sixteen DC
-codes against the ideal slope of 1/LSB. The whole run at f44cb9f gave +2.02 %, +1.85 to +1.93 %
-and +2.14 to +2.16 % at tt_1v20_27c, ss_1v08_0c and ff_1v32_85c over two mismatch draws a corner
+codes against the ideal slope of 1/LSB. The whole run at 3d17fd5 gave +2.02 %, +1.91 to +1.93 %
+and +2.15 to +2.17 % at tt_1v20_27c, ss_1v08_0c and ff_1v32_85c over two mismatch draws a corner
 (schematic with the extracted comparator). Read as Cp alone, these put Cp at 63 to 68 fF a side,
-1.8 to 2.2 % of Ctot and within the 3 % of the design budget, and the full scale at ±0.881 to
-±0.884 V, against 106 to 123 fF with the first drawing of the comparator. The input pair's
+1.9 to 2.2 % of Ctot and within the 3 % of the design budget, and the full scale at ±0.881 to
+±0.883 V, against 106 to 123 fF with the first drawing of the comparator. The input pair's
 fingers of 1 µm added about 6 fF a side to the 0.675 µm fingers' Cp. The ±0.84 V test
 inputs stay inside the full scale. The model takes Cp from its own block run at each corner.
 
@@ -452,7 +452,7 @@ and ``make model FIN=4.9e6`` runs it. The tone is coherent at −0.5 dBFS of the
 4,096 samples at 10 MS/s. DNL and INL come from the transition levels of each instance against
 its end-point line.
 
-.. list-table:: Block figures of the model bench (whole run at f44cb9f, three samples a corner)
+.. list-table:: Block figures of the model bench (whole run at 3d17fd5, three samples a corner)
    :header-rows: 1
 
    * - Figure
@@ -468,28 +468,28 @@ its end-point line.
      - 3,542 to 3,543 fF
      - cdac measured by AC
    * - Cp on one top plate
-     - 62.0 to 62.9 fF
-     - 64.8 to 65.7 fF
+     - 62.3 to 64.5 fF
+     - 64.9 to 67.2 fF
      - window step of the core with the extracted comparator
    * - comparator noise
-     - 0.137 to 0.141 mV rms
-     - 0.127 to 0.131 mV rms
+     - 0.153 to 0.158 mV rms
+     - 0.145 to 0.148 mV rms
      - .noise of the extracted comparator
    * - DAC settling time constant
-     - 0.145 to 0.148 ns
-     - 0.178 to 0.181 ns
+     - 0.144 to 0.148 ns
+     - 0.175 to 0.181 ns
      - window step of 256 units through the drivers
    * - sampler alone, SNDR at 4.9 MHz
-     - 94.6 to 97.8 dB
-     - 86.1 to 87.0 dB
+     - 96.7 to 98.2 dB
+     - 86.6 to 87.9 dB
      - both samplers on the core, 32 coherent samples
    * - worst SNDR over 200 instances
-     - 60.56 to 60.73 dB
-     - 60.61 to 60.74 dB
+     - 60.46 to 60.57 dB
+     - 60.54 to 60.64 dB
      - model
    * - worst DNL over 200 instances
-     - 0.323 to 0.539 LSB
-     - 0.332 to 0.421 LSB
+     - 0.348 to 0.372 LSB
+     - 0.349 to 0.414 LSB
      - model
 
 The ss_1v08_0c DNL is printed by the same runs but not held, because the dnl row draws its
@@ -498,7 +498,7 @@ on the sixteen DC inputs with the corner's Cp, settling, held trim code and flip
 reads within 1 LSB of the trimmed transistors on both draws at every corner (whole run). The
 flip points are those of the comparator that converts, because the comparator is the first
 device read in the trim deck and in the converter deck, so one seed draws one die in both. A planted sampler fault, its boost capacitor drawn
-4 µm square, takes the model's SNDR at ss_1v08_0c to 16.5 to 16.7 dB (whole run).
+4 µm square, takes the model's SNDR at ss_1v08_0c to 15.0 to 15.7 dB (whole run).
 
 Late decisions
 ~~~~~~~~~~~~~~
@@ -512,28 +512,28 @@ model holds the previous decision of the same conversion (for the polarity decis
 of the conversion before) wherever the input beyond the flip point is smaller than that level, and
 the model bench runs the regeneration deck at its corner and sample.
 
-.. list-table:: Regeneration and held decisions (whole run at f44cb9f, model bench, extracted comparator)
+.. list-table:: Regeneration and held decisions (whole run at 3d17fd5, model bench, extracted comparator)
    :header-rows: 1
 
    * - Figure
      - tt_1v20_27c, three draws
      - ss_1v08_0c, three draws
    * - regeneration time constant
-     - 43.2 to 45.6 ps
-     - 125.4 to 134.4 ps
+     - 43.2 to 44.0 ps
+     - 123.8 to 131.9 ps
    * - input not resolved within the high phase
-     - below 1e-17 µV
-     - below 0.006 to 0.010 µV
+     - below 1e-18 µV
+     - below 0.0015 to 0.0057 µV
    * - decisions held in the SNDR record
      - none
-     - 0.00007 to 0.00012 %
+     - 0.00001 to 0.00009 %
    * - worst SNDR over 200 instances
-     - 60.56 to 60.73 dB
-     - 60.61 to 60.74 dB
+     - 60.46 to 60.57 dB
+     - 60.54 to 60.64 dB
 
-At typical every input is resolved. At ss_1v08_0c inputs within about 0.01 µV of the flip point
-are left unresolved, and about one decision in a million is then held, which the SNDR does not
-show.
+At typical every input is resolved. At ss_1v08_0c inputs within about 0.006 µV of the flip point
+are left unresolved, and at most about one decision in a million is then held, which the SNDR does
+not show.
 
 Start and reset
 ---------------
@@ -581,9 +581,10 @@ Results
 -------
 
 The table and this section's figures come from one whole run of ``.ci/run``, both configurations,
-in a clean clone with an empty HOME at the commit that widened the comparator's input pair to
-fingers of 1 µm and raised dV to 128 mV (commit f44cb9f). The trim, offset, gain error and model
-block figures in the sections above come from the same run where they name it. The other figures
+in a clean clone with an empty HOME at the commit that added the comparator's foot keepers (commit
+3d17fd5). That run ended on the planted fault short_trim_foot, whose patch no longer applied after a
+comment beside it changed, and every row ran to its figure before it. The trim, offset, gain error
+and model block figures in the sections above come from the same run where they name it. The other figures
 in the sections above come from the runs that they name, or from the whole run at commit aa28c48,
 before the samplers took RST_N and before the tiles, where they name no other run. Figures
 of the comparator and its trim come from its extracted layout, the converter figures from the
@@ -611,14 +612,14 @@ mismatch draws gives the range over them.
    * - dc_linearity, the same after the production trim, two draws a corner
      - at most 2 LSB
      - 0 LSB
-     - 0.497 to 0.615 LSB
-     - 0.484 to 0.515 LSB
+     - 0.497 LSB
+     - 0.506 to 0.507 LSB
      - schematic, extracted comparator
    * - gain_error, gain error, two draws a corner
      - reported
      - 2.016 %
-     - 1.845 to 1.926 %
-     - 2.143 to 2.161 %
+     - 1.905 to 1.926 %
+     - 2.154 to 2.171 %
      - schematic, extracted comparator
    * - model_agreement, sixteen DC codes, model against transistors, two draws a corner
      - at most 1 LSB
@@ -629,8 +630,8 @@ mismatch draws gives the range over them.
    * - channel_offset, input at which the fit crosses code 511.5, two draws a corner (own row)
      - within ±1.5 mV
      - 0.000 and 0.000 mV
-     - -0.323 and -0.216 mV
-     - -0.753 and +0.538 mV
+     - -0.431 and -0.323 mV
+     - -0.645 and -0.108 mV
      - schematic, extracted comparator
    * - gate_level_tt, kit-cell controller against RTL, three DC inputs
      - at most 1 LSB
@@ -640,49 +641,55 @@ mismatch draws gives the range over them.
      - schematic, extracted comparator
    * - power, VDD with the controller
      - at most 300 µW
-     - 183.2 µW
+     - 204.0 µW
      - 
      - 
      - schematic, extracted comparator
    * - residual_offset, held code, worst of 20 seeds
      - at most 1.5 mV
-     - 0.036 to 0.604 mV
-     - 0.096 to 0.960 mV
-     - 0.076 to 0.939 mV
+     - 0.036 to 0.645 mV
+     - 0.076 to 1.000 mV
+     - 0.046 to 0.929 mV
      - extracted
    * - residual_offset_stretch, the same
      - at most 0.75 mV
-     - 0.036 to 0.604 mV
-     - 0.096 to 0.960 mV
-     - 0.076 to 0.939 mV
+     - 0.036 to 0.645 mV
+     - 0.076 to 1.000 mV
+     - 0.046 to 0.929 mV
      - extracted
    * - offset_before_trim, 20 seeds
      - reported
-     - -2.515 to 6.087 mV
-     - -2.274 to 5.405 mV
-     - -3.517 to 7.169 mV
+     - -4.279 to 6.212 mV
+     - -3.103 to 5.433 mV
+     - -5.170 to 7.581 mV
      - extracted
-   * - trim_range, smaller span
+   * - trim_range, smaller span at either place
      - at least 30 mV
-     - 31.84 mV
-     - 31.40 mV
-     - 31.81 mV
+     - 34.01 mV
+     - 32.30 mV
+     - 35.43 mV
+     - extracted
+   * - trim_range_polarity, smaller span at the polarity decision (own row)
+     - at least 30 mV
+     - 34.01 mV
+     - 32.30 mV
+     - 35.43 mV
      - extracted
    * - worst_residual, half the largest gap plus the held code's drift (own row)
      - at most 1.5 mV
-     - 1.539 mV
-     - 1.784 mV
-     - 1.924 mV
+     - 1.268 mV
+     - 1.336 mV
+     - 2.082 mV
      - extracted
    * - decision_time, at 1 mV, lgcp_1 clock and the controller's load
      - at most 2 ns
-     - 1.177 ns
-     - 1.974 ns
-     - 0.849 ns
+     - 0.967 ns
+     - 1.569 ns
+     - 0.714 ns
      - extracted
    * - dnl, worst of 200 DAC instances
      - at most 0.8 LSB
-     - 0.323 to 0.539 LSB
+     - 0.348 to 0.372 LSB
      - 
      - 
      - model
@@ -695,13 +702,13 @@ mismatch draws gives the range over them.
    * - sndr, at 4.9 MHz, worst of 200 instances
      - at least 57 dB
      - 
-     - 60.61 to 60.74 dB
+     - 60.54 to 60.64 dB
      - 
      - model
    * - sndr_stretch, the same
      - at least 59 dB
      - 
-     - 60.61 to 60.74 dB
+     - 60.54 to 60.64 dB
      - 
      - model
    * - logic_bench, failed cases
@@ -737,7 +744,7 @@ mismatch draws gives the range over them.
    * - sampler_stress, largest gate voltage lasting 0.2 ns (own row)
      - at most 1.32 V
      - 1.2240 V
-     - 1.1613 V
+     - 1.1612 V
      - 1.3235 V
      - schematic
    * - power_up, codes from the second conversion after a ramp (own row)
@@ -753,11 +760,12 @@ mismatch draws gives the range over them.
      - 0
      - schematic, extracted comparator
 
-The gates bench draws 183.2 µW from VDD at tt_1v20_27c with the kit-cell controller, and 32.0 µW
+The gates bench draws 204.0 µW from VDD at tt_1v20_27c with the kit-cell controller, and 32.0 µW
 from VREF, which feeds the drivers' last stage, the trim divider and the comparator's tail bias
-(schematic with the extracted comparator, whole run). With the worst model SNDR at ss_1v08_0c,
-60.61 dB or 9.78 effective bits, the Walden figure of merit P/(2^ENOB x fs) is 20.9 fJ a
-conversion step on VDD alone and 24.5 fJ with VREF. worst_residual and sampler_stress are rows of
+(schematic with the extracted comparator, whole run), against 183.2 µW from VDD before the
+comparator's foot keepers were added (whole run at f44cb9f). With the worst model SNDR at ss_1v08_0c, 60.54 dB or 9.76 effective bits, the
+Walden figure of merit P/(2^ENOB x fs) is 23.5 fJ a conversion step on VDD alone and 27.1 fJ with
+VREF. worst_residual and sampler_stress are rows of
 the project's own that are missed (section What is not met).
 
 The flow rows stand at tt_1v20_27c in the sign-off, because the flow script times its own slow
@@ -775,7 +783,7 @@ project's own script measures the latch-up rule LU.b on every point of each N+ s
 
    Model spectrum of a −0.5 dBFS tone at 4.9 MHz, ss_1v08_0c. Generated by
    doc/plots/spectrum.py (seed 4900) from the blocks.json of the model bench at ss_1v08_0c,
-   sample 1, of the whole run at commit f44cb9f.
+   sample 1, of the whole run at commit 3d17fd5.
 
 .. figure:: linearity.png
 
@@ -800,8 +808,8 @@ the following.
 * sampler_stress, a row of the project's own, reads 1.3235 V at ff_1v32_85c against 1.32 V after
   the attempts recorded in Design failures, and 1.3386 V at ss_1v32_0c and 1.3222 V at ff_1v32_0c among the
   crossings (Design failures, section Sampler stress after three more attempts).
-* residual_offset_stretch is a stretch row and gates nothing. 6 of the 60 residuals lie above
+* residual_offset_stretch is a stretch row and gates nothing. 5 of the 60 residuals lie above
   0.75 mV (Results).
 
-residual_offset is met on all 60 draws, at most 0.960 mV. In the whole run at 3c3bfed, with the
+residual_offset is met on all 60 draws, at most 1.000 mV. In the whole run at 3c3bfed, with the
 input pair in fingers of 0.675 µm, one die read 1.772 mV.

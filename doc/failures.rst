@@ -476,6 +476,12 @@ grounds that it changed only comments. A patch's context is part of the product 
 patch was made again from the tree, and every patch of tests/faults was applied to the tree with
 ``git apply --check`` before the next whole run.
 
+The whole run at 3d17fd5 ended with exit 2 the same way. The patch of short_trim_foot was made
+before the keepers' comments beside the trim foot were reworded, and its three lines of trailing
+context no longer matched. ``git apply --check`` had passed on it before the rewording, and was not
+run again. The sign-off applies a fault with ``patch -p1``, so every patch is now checked with
+``patch -p1 --dry-run`` on a copy of the tree, after the last edit of the files it touches.
+
 Trim segments with a tail each
 ------------------------------
 

@@ -112,8 +112,9 @@ and din, or between outp and outn, made the extracted comparator decide the same
 ## Results
 
 The figures below come from one whole run of `.ci/run` (both configurations, `make check`) in a
-clean clone of this tree with an empty HOME, at the commit that widened the comparator's input pair
-to fingers of 1 um and raised dV to 128 mV (commit f44cb9f). Figures of the comparator and its trim
+clean clone of this tree with an empty HOME, at the commit that added the comparator's foot keepers
+(commit 3d17fd5). That run ended on the planted fault short_trim_foot, whose patch no longer applied
+after a comment beside it changed, and every row ran to its figure before it. Figures of the comparator and its trim
 come from its extracted layout, the converter figures from the schematic with the extracted
 comparator in it, and the model rows from the model with block figures simulated at the same corner.
 A row with mismatch gives the range over its draws. A blank cell is a corner at which the row is not
@@ -122,43 +123,48 @@ held.
 | Row | Limit | tt_1v20_27c | ss_1v08_0c | ff_1v32_85c | Source |
 |---|---|---|---|---|---|
 | conversion_tt, sixteen DC inputs untrimmed, distance from the best-fit line | at most 2 LSB | 0 LSB |  |  | schematic, extracted comparator |
-| dc_linearity, the same after the production trim, two draws a corner | at most 2 LSB | 0 LSB | 0.497 to 0.615 LSB | 0.484 to 0.515 LSB | schematic, extracted comparator |
-| gain_error, gain error, two draws a corner | reported | 2.016 % | 1.845 to 1.926 % | 2.143 to 2.161 % | schematic, extracted comparator |
+| dc_linearity, the same after the production trim, two draws a corner | at most 2 LSB | 0 LSB | 0.497 LSB | 0.506 to 0.507 LSB | schematic, extracted comparator |
+| gain_error, gain error, two draws a corner | reported | 2.016 % | 1.905 to 1.926 % | 2.154 to 2.171 % | schematic, extracted comparator |
 | model_agreement, sixteen DC codes, model against transistors, two draws a corner | at most 1 LSB | 1 LSB | 1 LSB | 1 LSB | model and schematic |
-| channel_offset, input at which the fit crosses code 511.5, two draws a corner (own row) | within ±1.5 mV | 0.000 and 0.000 mV | -0.323 and -0.216 mV | -0.753 and +0.538 mV | schematic, extracted comparator |
+| channel_offset, input at which the fit crosses code 511.5, two draws a corner (own row) | within ±1.5 mV | 0.000 and 0.000 mV | -0.431 and -0.323 mV | -0.645 and -0.108 mV | schematic, extracted comparator |
 | gate_level_tt, kit-cell controller against RTL, three DC inputs | at most 1 LSB | 0 LSB |  |  | schematic, extracted comparator |
-| power, VDD with the controller | at most 300 uW | 183.2 uW |  |  | schematic, extracted comparator |
-| residual_offset, held code, worst of 20 seeds | at most 1.5 mV | 0.036 to 0.604 mV | 0.096 to 0.960 mV | 0.076 to 0.939 mV | extracted |
-| residual_offset_stretch, the same | at most 0.75 mV | 0.036 to 0.604 mV | 0.096 to 0.960 mV | 0.076 to 0.939 mV | extracted |
-| offset_before_trim, 20 seeds | reported | -2.515 to 6.087 mV | -2.274 to 5.405 mV | -3.517 to 7.169 mV | extracted |
-| trim_range, smaller span | at least 30 mV | 31.84 mV | 31.40 mV | 31.81 mV | extracted |
-| worst_residual, half the largest gap plus the held code's drift (own row) | at most 1.5 mV | 1.539 mV | 1.784 mV | 1.924 mV | extracted |
-| decision_time, at 1 mV, lgcp_1 clock and the controller's load | at most 2 ns | 1.177 ns | 1.974 ns | 0.849 ns | extracted |
-| dnl, worst of 200 DAC instances | at most 0.8 LSB | 0.323 to 0.539 LSB |  |  | model |
+| power, VDD with the controller | at most 300 uW | 204.0 uW |  |  | schematic, extracted comparator |
+| residual_offset, held code, worst of 20 seeds | at most 1.5 mV | 0.036 to 0.645 mV | 0.076 to 1.000 mV | 0.046 to 0.929 mV | extracted |
+| residual_offset_stretch, the same | at most 0.75 mV | 0.036 to 0.645 mV | 0.076 to 1.000 mV | 0.046 to 0.929 mV | extracted |
+| offset_before_trim, 20 seeds | reported | -4.279 to 6.212 mV | -3.103 to 5.433 mV | -5.170 to 7.581 mV | extracted |
+| trim_range, smaller span at either place | at least 30 mV | 34.01 mV | 32.30 mV | 35.43 mV | extracted |
+| trim_range_polarity, smaller span at the polarity decision (own row) | at least 30 mV | 34.01 mV | 32.30 mV | 35.43 mV | extracted |
+| worst_residual, half the largest gap plus the held code's drift (own row) | at most 1.5 mV | 1.268 mV | 1.336 mV | 2.082 mV | extracted |
+| decision_time, at 1 mV, lgcp_1 clock and the controller's load | at most 2 ns | 0.967 ns | 1.569 ns | 0.714 ns | extracted |
+| dnl, worst of 200 DAC instances | at most 0.8 LSB | 0.348 to 0.372 LSB |  |  | model |
 | missing_codes, the same instances | 0 | 0 |  |  | model |
-| sndr, at 4.9 MHz, worst of 200 instances | at least 57 dB |  | 60.61 to 60.74 dB |  | model |
-| sndr_stretch, the same | at least 59 dB |  | 60.61 to 60.74 dB |  | model |
+| sndr, at 4.9 MHz, worst of 200 instances | at least 57 dB |  | 60.54 to 60.64 dB |  | model |
+| sndr_stretch, the same | at least 59 dB |  | 60.54 to 60.64 dB |  | model |
 | logic_bench, failed cases | 0 | 0 |  |  | RTL in Icarus |
 | logic_reset, unknown output bits after 25 resets | 0 | 0 |  |  | RTL in Icarus |
 | flow_violations, routing and DRC markers | 0 | 0 |  |  | routed controller |
 | flow_setup_slack, slow and fast, 5 % derate | at least 0 ns | 0.193 ns |  |  | routed controller |
 | flow_hold_slack, slow and fast, 5 % derate | at least 0 ns | 0.113 ns |  |  | routed controller |
-| sampler_stress, largest gate voltage lasting 0.2 ns (own row) | at most 1.32 V | 1.2240 V | 1.1613 V | 1.3235 V | schematic |
+| sampler_stress, largest gate voltage lasting 0.2 ns (own row) | at most 1.32 V | 1.2240 V | 1.1612 V | 1.3235 V | schematic |
 | power_up, codes from the second conversion after a ramp (own row) | at most 2 LSB | 0 LSB | 0 LSB | 0 LSB | schematic, extracted comparator |
 | start, failed starts at time zero at +0.9 and -0.9 V (own row) | none | 0 | 0 | 0 | schematic, extracted comparator |
 
 Two rows are missed, and signoff/pending lists each with its figure. worst_residual, a row of the
-project's own, is missed at every corner by the 7 to 8 carry, 1.67 to 1.71 mV, and by the drift of
-full trim held at 0.573 V, 0.70 to 1.07 mV. sampler_stress, a row of the project's own, is missed
-after the attempts recorded in doc/failures.rst. residual_offset is met on all 60 dies, at most 0.960 mV, where the
-narrower pair of the previous whole run (3c3bfed) left one die at 1.772 mV.
-residual_offset_stretch gates nothing, and 6 of its 60 residuals lie above 0.75 mV. Before the trim
-was drawn as tiles the worst die read 2.707 mV and worst_residual 2.77 to 3.90 mV.
+project's own, is met at tt_1v20_27c and ss_1v08_0c and missed at ff_1v32_85c, where the 15 to 16
+carry is 1.74 mV and full trim held at 0.573 V lies 1.21 mV from its production flip point.
+sampler_stress, a row of the project's own, is missed after the attempts recorded in
+doc/failures.rst. residual_offset is met on all 60 dies, at most 1.000 mV, where the narrower pair
+of the whole run at 3c3bfed left one die at 1.772 mV. residual_offset_stretch gates nothing, and 5
+of its 60 residuals lie above 0.75 mV. Before the trim was drawn as tiles the worst die read 2.707
+mV and worst_residual 2.77 to 3.90 mV. At full trim the polarity decision flips 0.59 to 0.73 mV from
+the nine later decisions at the three corners, and 0.96 mV at ss_1v08_85c, and a flip point read at
+it carries that error.
 
-The channel offset of the trimmed converter stays within ±0.76 mV on all six draws. dc16 set trim
-codes 2 and 0 at every corner, each in 66 to 72 decisions. The gates bench also drew 32.0 uW from
-VREF at typical, so with the worst model SNDR at ss_1v08_0c (60.61 dB) the Walden figure of merit
-is 20.9 fJ a conversion step on VDD alone and 24.5 fJ with VREF.
+The channel offset of the trimmed converter stays within ±0.65 mV on all six draws. dc16 set trim
+codes 1 or 2 and 32 at every corner, each in 67 to 71 decisions. The gates bench drew 204.0 uW from
+VDD, against 183.2 uW before the foot keepers (whole run at f44cb9f), and 32.0 uW from VREF at
+typical, so with the worst model SNDR at ss_1v08_0c (60.54 dB) the Walden figure of merit is 23.5
+fJ a conversion step on VDD alone and 27.1 fJ with VREF.
 
 RST_N now holds the samplers as well as the controller: while it is low each switch holds and a
 small PMOS holds its top plate at VREF, so every node of the converter has one DC state. The start
@@ -167,8 +173,8 @@ at +0.9 and then -0.9 V, so it holds the first conversion after a reset at those
 The first conversion after power-up and after every release of RST_N must be discarded, because
 after a reset the comparator's first decision can miss its bit cycle for a small input, which one
 mismatch draw did at ss_1v08_0c before the comparator's keepers were added. Every start found its
-operating point directly and read 1023 or 0 from its first conversion on, at the three corners in this run, and at the six crossings by hand before the
-trim was drawn as tiles. The power_up bench, which starts from supplies at 0 V, found its operating
+operating point directly and read 1023 or 0 from its first conversion on, at the three corners in
+this run, and at the six crossings by hand before the trim was drawn as tiles. The power_up bench, which starts from supplies at 0 V, found its operating
 point at tt_1v20_27c and ss_1v08_0c in this run only through ngspice's transient fallback, where it
 had found it directly before the tiles. Its row reads 0 LSB at every corner, and no row holds how
 its operating point is found. The datasheet's section Start and reset gives the reset state.
@@ -179,10 +185,12 @@ pair's tail drawn with two fingers, for decision_time), short_trim_foot (the til
 drawn with one finger in place of nine, for trim_range), small_boost_capacitor (for sndr),
 window_restore_sense (for logic_bench), sampler_top_plate_floating (the sampler's reset PMOS left
 out, for start) and pair_source_on_trim_tail (a quarter of the pair on a tile's tail node, for
-LVS). The whole run caught all six: the decision took 2.62 to 3.10 ns, the span fell to 10.2 to
-12.8 mV, the SNDR to 15.3 to 15.6 dB, the controller's bench failed 2,075 cases, starts failed at
-two of the three corners, and LVS failed. short_trim_foot took the place of a fault on segment 4's
-own tail when the tiles did away with it.
+LVS). The whole run at 3d17fd5 caught five of them: the decision took 2.33 and 3.10 ns at
+ss_1v08_0c and ff_1v32_85c (1.54 ns at tt_1v20_27c), the SNDR fell to 15.0 to 15.7 dB, the
+controller's bench failed 2,075 cases, two starts failed at ff_1v32_85c, and LVS failed. The patch
+of short_trim_foot did not apply there, and the whole run at f44cb9f had caught it with a span of
+10.2 to 12.8 mV. short_trim_foot took the place of a fault on segment 4's own tail when the tiles
+did away with it.
 
 ## Mismatch
 
@@ -194,7 +202,7 @@ same figures. trim_range, the largest step and decision time were not run with m
 
 ## CPU
 
-One ngspice run uses one thread. The times below come from the whole run of commit f44cb9f, on
+One ngspice run uses one thread. The times below come from the whole run of commit 3d17fd5, on
 this 8-core machine with every core busy, so a wall time is at least the run's CPU time. The trim,
 trim_range, model and flow benches print their own CPU time. The benches of the comparator and of
 single blocks solve with KLU and the trapezoidal rule, but for the .noise deck, which ngspice does
@@ -203,20 +211,21 @@ method and the default solver (doc/failures.rst, section Whole run over the CI l
 
 | Bench | Runs in CI | Simulated per run | Time per run | Plan's budget |
 |---|---|---|---|---|
-| convert | 1 | 1.7 us | 16 min wall | 13 min |
-| dc16 | 6 | the production trim, the model's block runs, then 1.7 us | 19 to 21 min wall | 14 min |
+| convert | 1 | 1.7 us | 17 min wall | 13 min |
+| dc16 | 6 | the production trim, the model's block runs, then 1.7 us | 18 to 19 min wall | 14 min |
 | gates | 1 | 0.4 us with RTL, then 0.4 us with kit cells | 22 min wall | 23 min |
-| trim | 60 | 1.6 to 1.8 us of extracted comparator in one ngspice process | 3.17, 3.58 and 3.65 CPU min, the means at tt, ss and ff | 2 min |
-| trim_range | 3, and 3 under the trim fault | 3.4 to 4.0 us | 6.7, 8.0 and 7.8 CPU min | 3.5 min |
-| model | 6, and 3 under the model fault | matching, step, sampler, regeneration, .noise and the production trim, then the model | 7.9 to 10.2 CPU min | 2 min |
+| trim | 60 | 1.5 to 1.8 us of extracted comparator in one ngspice process | 2.98, 3.48 and 3.17 CPU min, the means at tt, ss and ff | 2 min |
+| trim_range | 3, and 3 under the trim fault | 5.9 to 6.5 us, 2.4 us of it at the polarity decision | 11.6, 12.8 and 12.3 CPU min | 3.5 min |
+| model | 6, and 3 under the model fault | matching, step, sampler, regeneration, .noise and the production trim, then the model | 8.1 to 9.5 CPU min | 2 min |
 | start | 3, and 3 under the start fault | 0.33 us twice, each from its own operating point | 6 min wall | none |
-| flow | 1 | the stock flow on the controller, two corners timed | 1.2 CPU min | 5 min |
+| flow | 1 | the stock flow on the controller, two corners timed | 1.5 CPU min | 5 min |
 
-A production trim takes 66 to 72 decisions in this run, where it took about 114 with full
+A production trim takes 66 to 77 decisions in this run, where it took about 114 with full
 majorities. The whole `.ci/run` of commit a788fd6, before the change of solver, took 7,414 s, over
 the 7,200 s that the project's CI allows. The run of f44cb9f took 3,738 s for the models
 configuration's rows and 1,796 s for its planted faults, 5,627 s in all, and ended with exit 0 and
-both configurations SIGNOFF OPEN. The 35 minutes that the work aimed at are out of reach with
+both configurations SIGNOFF OPEN. The run of 3d17fd5 took 3,724 s for the rows and ended with exit 2
+at the faults, because the patch of short_trim_foot no longer applied. The 35 minutes that the work aimed at are out of reach with
 these benches.
 
 ## Use
