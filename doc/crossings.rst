@@ -259,11 +259,54 @@ read 0.892 to 1.669 ns, because each tail then started a decision from a higher 
 drawing, routed on tracks and spines, missed the 2 ns row at ss_1v32_0c (2.176 ns), ss_1v08_85c
 (2.311 ns) and ss_bcs_1v20_27c (2.029 ns) with a kinder clock and load.
 
-trim_range runs at ss_1v08_85c alone (``signoff sim crossings/crossings.toml trim_range --corner
-ss_1v08_85c``), the crossing where the polarity decision's span was smallest, 25.91 mV, before the
-keepers were added. On the extracted comparator with the keepers it read 32.23 mV at the polarity
-decision and 33.19 mV at the later decisions, so both rows are met (Datasheet, section Trim
-characteristic).
+make crossings runs trim_range at ss_1v08_85c alone (``signoff sim crossings/crossings.toml
+trim_range --corner ss_1v08_85c``), the crossing where the polarity decision's span was smallest,
+25.91 mV, before the keepers were added. The other five crossings were run once by hand (``signoff
+sim -j 5 crossings/crossings.toml trim_range``). On the extracted comparator with the keepers, no
+mismatch, every crossing meets both rows.
+
+.. list-table:: trim_range, extracted comparator with its foot keepers
+   :header-rows: 1
+
+   * - Corner
+     - polarity_range_mv
+     - range_mv
+     - full trim, polarity decision against the later ones
+     - worst_residual_mv
+   * - ss_1v32_0c
+     - 34.10
+     - 34.10
+     - 0.49 mV
+     - 3.10
+   * - ss_1v08_85c
+     - 32.23
+     - 32.23
+     - 0.96 mV
+     - 1.54
+   * - ff_1v08_85c
+     - 32.84
+     - 32.84
+     - 1.20 mV
+     - 2.40
+   * - ff_1v32_0c
+     - 36.19
+     - 36.19
+     - 0.68 mV
+     - 2.80
+   * - ff_wcs_1v20_27c
+     - 34.55
+     - 34.55
+     - 0.49 mV
+     - 1.16
+   * - ss_bcs_1v20_27c
+     - 33.01
+     - 33.01
+     - 0.96 mV
+     - 1.68
+
+worst_residual is held at the three sign-off corners only, and is printed here for the record. At
+the cold 1.32 V crossings the code set at 1.2 V and 27 C drifts 2.32 mV (ss_1v32_0c) and 1.96 mV
+(ff_1v32_0c) when held, most of the 3.10 and 2.80 mV.
 
 .. list-table:: convert, extracted comparator, hand floorplan
    :header-rows: 1
@@ -332,5 +375,6 @@ switch from gate to top plate.
 
 The dac_step figures stand for the comparator and the sampler as they were during the first run,
 and were not run again on the drawn block or with the sampler's reset. No crossing was run with
-mismatch. The attempts on the sampler's excess are recorded in Design failures, section Sampler
+mismatch. worst_residual, which only the sign-off corners hold, exceeds 1.5 mV at five crossings
+(table above), the held code's drift at 1.32 V and 0 C being the largest part. The attempts on the sampler's excess are recorded in Design failures, section Sampler
 stress after three more attempts.

@@ -349,7 +349,7 @@ drift of a code set at 1.2 V and 27 C and held at the corner. That bounds the re
 offset within the range, not only of the drawn seeds. At full trim the polarity decision flips 0.59
 to 0.96 mV from the nine later decisions, and a flip point read at it carries that error.
 
-.. list-table:: trim_range (by-hand signoff sim runs of the tree that adds the keepers, extracted, no mismatch)
+.. list-table:: trim_range (whole run at 6291469, and ss_1v08_85c by hand, extracted, no mismatch)
    :header-rows: 1
 
    * - Figure
@@ -398,12 +398,13 @@ to 0.96 mV from the nine later decisions, and a flip point read at it carries th
      - 2.08 mV
      - 1.54 mV
    * - CPU time of the run
-     - 10.79 min
-     - 12.23 min
-     - 12.23 min
+     - 11.56 min
+     - 12.75 min
+     - 12.31 min
      - 12.50 min
 
-The ss_1v08_85c column is the crossing that make crossings runs for trim_range. A keeper across each
+The ss_1v08_85c column is the crossing that make crossings runs for trim_range. The other five
+crossings span 32.84 to 36.19 mV at the polarity decision (Crossings, section Results). A keeper across each
 foot holds every tail node at a level of its own in the low phase, so that the polarity decision,
 which follows the clock gate's six idle cycles, starts as the later decisions do. Without the
 keepers its span was 25.91 to 28.59 mV (Design failures, section Polarity decision after the idle
@@ -581,10 +582,11 @@ Results
 -------
 
 The table and this section's figures come from one whole run of ``.ci/run``, both configurations,
-in a clean clone with an empty HOME at the commit that added the comparator's foot keepers (commit
-3d17fd5). That run ended on the planted fault short_trim_foot, whose patch no longer applied after a
-comment beside it changed, and every row ran to its figure before it. The trim, offset, gain error
-and model block figures in the sections above come from the same run where they name it. The other figures
+in a clean clone with an empty HOME at the commit that made the comparator's fault patches again
+after its foot keepers were added (commit 6291469). The whole run at 3d17fd5, which added the
+keepers, gave the same figure on every row and stopped at the planted faults, because the patch of
+short_trim_foot no longer applied. The trim, offset, gain error and model block figures in the
+sections above come from those runs where they name them. The other figures
 in the sections above come from the runs that they name, or from the whole run at commit aa28c48,
 before the samplers took RST_N and before the tiles, where they name no other run. Figures
 of the comparator and its trim come from its extracted layout, the converter figures from the

@@ -112,9 +112,10 @@ and din, or between outp and outn, made the extracted comparator decide the same
 ## Results
 
 The figures below come from one whole run of `.ci/run` (both configurations, `make check`) in a
-clean clone of this tree with an empty HOME, at the commit that added the comparator's foot keepers
-(commit 3d17fd5). That run ended on the planted fault short_trim_foot, whose patch no longer applied
-after a comment beside it changed, and every row ran to its figure before it. Figures of the comparator and its trim
+clean clone of this tree with an empty HOME, at the commit that made the comparator's fault patches
+again after its foot keepers were added (commit 6291469). The whole run at 3d17fd5, which added the
+keepers, gave the same figure on every row and stopped at the planted faults, because the patch of
+short_trim_foot no longer applied. Figures of the comparator and its trim
 come from its extracted layout, the converter figures from the schematic with the extracted
 comparator in it, and the model rows from the model with block figures simulated at the same corner.
 A row with mismatch gives the range over its draws. A blank cell is a corner at which the row is not
@@ -185,12 +186,10 @@ pair's tail drawn with two fingers, for decision_time), short_trim_foot (the til
 drawn with one finger in place of nine, for trim_range), small_boost_capacitor (for sndr),
 window_restore_sense (for logic_bench), sampler_top_plate_floating (the sampler's reset PMOS left
 out, for start) and pair_source_on_trim_tail (a quarter of the pair on a tile's tail node, for
-LVS). The whole run at 3d17fd5 caught five of them: the decision took 2.33 and 3.10 ns at
-ss_1v08_0c and ff_1v32_85c (1.54 ns at tt_1v20_27c), the SNDR fell to 15.0 to 15.7 dB, the
-controller's bench failed 2,075 cases, two starts failed at ff_1v32_85c, and LVS failed. The patch
-of short_trim_foot did not apply there, and the whole run at f44cb9f had caught it with a span of
-10.2 to 12.8 mV. short_trim_foot took the place of a fault on segment 4's own tail when the tiles
-did away with it.
+LVS). The whole run caught all six: the decision took 2.33 and 3.10 ns at ss_1v08_0c and
+ff_1v32_85c (1.54 ns at tt_1v20_27c), the span fell to 15.8 to 20.1 mV, the SNDR to 15.0 to 15.7
+dB, the controller's bench failed 2,075 cases, two starts failed at ff_1v32_85c, and LVS failed. short_trim_foot took the place of a fault
+on segment 4's own tail when the tiles did away with it.
 
 ## Mismatch
 
@@ -225,7 +224,10 @@ majorities. The whole `.ci/run` of commit a788fd6, before the change of solver, 
 the 7,200 s that the project's CI allows. The run of f44cb9f took 3,738 s for the models
 configuration's rows and 1,796 s for its planted faults, 5,627 s in all, and ended with exit 0 and
 both configurations SIGNOFF OPEN. The run of 3d17fd5 took 3,724 s for the rows and ended with exit 2
-at the faults, because the patch of short_trim_foot no longer applied. The 35 minutes that the work aimed at are out of reach with
+at the faults, because the patch of short_trim_foot no longer applied. The run of 6291469 took 3,837
+s for the rows and 2,356 s for the planted faults, 6,281 s in all, and ended with exit 0 and both
+configurations SIGNOFF OPEN. Five by-hand trim_range runs at the crossings shared the machine with
+its last ten minutes, while one fault's trim_range ran. The 35 minutes that the work aimed at are out of reach with
 these benches.
 
 ## Use
