@@ -234,28 +234,30 @@ phase, which is common to both sides of the converter.
      - delay_ns
      - Row
    * - ss_1v32_0c
-     - 1.102
+     - 1.231
      - met
    * - ss_1v08_85c
-     - 1.424
+     - 1.513
      - met
    * - ff_1v08_85c
-     - 0.853
+     - 0.937
      - met
    * - ff_1v32_0c
-     - 0.722
+     - 0.836
      - met
    * - ff_wcs_1v20_27c
-     - 0.819
+     - 0.915
      - met
    * - ss_bcs_1v20_27c
-     - 1.168
+     - 1.282
      - met
 
 The decision figures come from ``signoff sim -j 6 crossings/crossings.toml decision`` at the six
 crossings, on the extracted comparator with its foot keepers, clocked through sg13g2_lgcp_1 and 15
-fF with dec loaded by the controller's four gate inputs and 8 fF. Before the keepers were added they
-read 0.892 to 1.669 ns, because each tail then started a decision from a higher level. The first
+fF with the gate open for ten cycles in sixteen, and with dec loaded by the controller's four gate
+inputs and 8 fF. At every crossing the slowest decision is a polarity decision after the idle
+cycles. Before the keepers were added, and with the gate open in every cycle, the bench read 0.892
+to 1.669 ns. The first
 drawing, routed on tracks and spines, missed the 2 ns row at ss_1v32_0c (2.176 ns), ss_1v08_85c
 (2.311 ns) and ss_bcs_1v20_27c (2.029 ns) with a kinder clock and load.
 
@@ -376,5 +378,6 @@ switch from gate to top plate.
 The dac_step figures stand for the comparator and the sampler as they were during the first run,
 and were not run again on the drawn block or with the sampler's reset. No crossing was run with
 mismatch. worst_residual, which only the sign-off corners hold, exceeds 1.5 mV at five crossings
-(table above), the held code's drift at 1.32 V and 0 C being the largest part. The attempts on the sampler's excess are recorded in Design failures, section Sampler
+(table above), the held code's drift at 1.32 V and 0 C being the largest part. The attempts on the
+sampler's excess are recorded in Design failures, section Sampler
 stress after three more attempts.

@@ -534,7 +534,9 @@ the model bench runs the regeneration deck at its corner and sample.
 
 At typical every input is resolved. At ss_1v08_0c inputs within about 0.006 µV of the flip point
 are left unresolved, and at most about one decision in a million is then held, which the SNDR does
-not show.
+not show. The regeneration deck clocks the comparator in every cycle, so it does not time the
+polarity decision after the idle cycles, which the decision bench finds 0.12 ns slower than the
+later decisions at ss_1v08_0c.
 
 Start and reset
 ---------------
@@ -559,8 +561,8 @@ The start bench starts the converter at time zero with RST_N low and the inputs 
 then at -0.9 V, and converts three times. A start fails when ngspice finds its operating point
 only through its transient fallback or not at all, or when any code, the first included, lies more
 than 2 LSB from the settled code, and a row of the project's own allows no failed start. The row
-therefore holds the first conversion after a reset at +0.9 and -0.9 V only. The
-power_up bench ramps VDD, VREF and the bench supply from 0 V in 20 ns with RST_N low and the
+therefore holds the first conversion after a reset at +0.9 and -0.9 V only. The power_up bench
+ramps VDD, VREF and the bench supply from 0 V in 20 ns with RST_N low and the
 inputs held at +0.84 V, converts three times, cuts the supplies, and ramps them again with the
 inputs at -0.84 V. A row of the project's own holds the codes from the second conversion after
 each ramp within 2 LSB of the settled code.
@@ -683,11 +685,12 @@ mismatch draws gives the range over them.
      - 1.336 mV
      - 2.082 mV
      - extracted
-   * - decision_time, at 1 mV, lgcp_1 clock and the controller's load
+   * - decision_time, at 1 mV, the controller's gated clock and load, polarity decision after the
+       idle cycles included
      - at most 2 ns
-     - 0.967 ns
-     - 1.569 ns
-     - 0.714 ns
+     - 1.072 ns
+     - 1.686 ns
+     - 0.806 ns
      - extracted
    * - dnl, worst of 200 DAC instances
      - at most 0.8 LSB
@@ -765,9 +768,9 @@ mismatch draws gives the range over them.
 The gates bench draws 204.0 µW from VDD at tt_1v20_27c with the kit-cell controller, and 32.0 µW
 from VREF, which feeds the drivers' last stage, the trim divider and the comparator's tail bias
 (schematic with the extracted comparator, whole run), against 183.2 µW from VDD before the
-comparator's foot keepers were added (whole run at f44cb9f). With the worst model SNDR at ss_1v08_0c, 60.54 dB or 9.76 effective bits, the
-Walden figure of merit P/(2^ENOB x fs) is 23.5 fJ a conversion step on VDD alone and 27.1 fJ with
-VREF. worst_residual and sampler_stress are rows of
+comparator's foot keepers were added (whole run at f44cb9f). With the worst model SNDR at
+ss_1v08_0c, 60.54 dB or 9.76 effective bits, the Walden figure of merit P/(2^ENOB x fs) is 23.5 fJ
+a conversion step on VDD alone and 27.1 fJ with VREF. worst_residual and sampler_stress are rows of
 the project's own that are missed (section What is not met).
 
 The flow rows stand at tt_1v20_27c in the sign-off, because the flow script times its own slow

@@ -605,8 +605,8 @@ stood at 419 mV and a tile's at 452 mV, against 330 and 344 mV before the later 
 tail bias at 371 mV against 363 to 406 mV, which each decision pumps up (probe deck by hand,
 extracted). The tiles then started later against the pair and gave less trim.
 
-Three kinds of change were simulated by hand on the extracted netlist, reading code 31 at both places at
-ss_1v08_85c. Clocking the comparator in every bit cycle brought the polarity decision within about
+Three kinds of change were simulated by hand on the extracted netlist, reading code 31 at both
+places at ss_1v08_85c. Clocking the comparator in every bit cycle brought the polarity decision within about
 1 % of the others, but the comparator then evaluates up to the sampling instant, and the charge
 that its pair holds in inversion is sampled with the input. The convert bench at tt_1v20_27c read
 codes 20 to 1003 against 25 to 998, a gain error of 2.96 % against about 2.0 %, which the model's
@@ -627,6 +627,9 @@ current rose from 8.3 to 41.4 µA. By hand on the extracted block
 (signoff sim of trim_range, no mismatch), the polarity decision spans 34.01, 32.30 and 35.43 mV at
 the three corners and 32.23 mV at ss_1v08_85c, 1.4 to 2.9 % less than the later decisions, and
 flips 0.59 to 0.96 mV from them at full trim. The tails now start each decision lower, and the
-decision at ss_1v08_0c took 1.569 ns against 1.974 ns. A step of the trim is 3 to 13 % larger, and
+decision bench, which then clocked the comparator in every cycle, read 1.569 ns at ss_1v08_0c
+against 1.974 ns. That bench now opens the gate for ten cycles in sixteen, as the controller does,
+and the polarity decision after the idle cycles is its slowest, 1.686 ns there (by hand,
+extracted). A step of the trim is 3 to 13 % larger, and
 the held code's drift at ff_1v32_85c grew from 1.07 to 1.21 mV, so worst_residual there reads 2.08
 mV against 1.94 mV at 4f5735b.

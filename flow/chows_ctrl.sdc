@@ -20,11 +20,11 @@ set_load 0.010 [all_outputs]
 set_load 0.024 [get_ports comp_clk]
 
 # comparator decision
-# dec counts from the comparator's clock, the gated copy of clkb. The decision bench gave dec
-# 1.50 ns after that clock at 1 mV and ss_1v08_0c, on the schematic with the hand layout's
-# wiring budgets, with the set-reset latch and the controller's load on dec. 0.4 ns is kept
-# for wiring beyond the budgets and for inputs below 1 mV. dec holds until the next decision
-# starts, which takes at least 0.3 ns.
+# dec counts from the comparator's clock, the gated copy of clkb. The decision bench gives dec
+# 1.69 ns after that clock at 1 mV and ss_1v08_0c for the polarity decision after the idle
+# cycles, the slowest, on the extracted comparator with the set-reset latch and the controller's
+# load on dec. The rest is kept for inputs below 1 mV. dec holds until the next decision starts,
+# which takes at least 0.3 ns.
 set_input_delay -clock clkb -reference_pin [get_pins comp_gate/GCLK] -max 1.9 [get_ports dec]
 set_input_delay -clock clkb -reference_pin [get_pins comp_gate/GCLK] -min 0.3 [get_ports dec]
 

@@ -67,7 +67,11 @@ conversion and the polarity decision of the next. A keeper across each foot, an 
 bias of 8 um for the pair and 4 um for the tiles, holds a small current through the pair and the
 tiles in the low phase, so that every tail node settles within each low phase instead of floating
 up for as long as the clock is stopped. The polarity decision then starts as the nine after it do.
-The keepers draw about 33 uA in each low phase at typical.
+The keepers draw about 33 uA in each low phase at typical, by which the decision bench's idle
+current rose from 8.3 to 41.4 uA (by hand, extracted). The decision bench opens the comparator's
+clock gate for ten cycles in sixteen, as the controller does, and times the polarity decisions
+after the idle cycles as well as later decisions. The polarity decision is the slowest, 1.686 ns at
+ss_1v08_0c against 1.569 ns for the later ones.
 
 ## Layout
 
@@ -76,8 +80,9 @@ generators as a hand floorplan. Each device group sits at coordinates written in
 each net is drawn as a few straps. The core is mirror-symmetric about one vertical axis. The input
 pair is a two-by-two common centroid of four-finger quarters with dummies, the trim's unit cells
 carry on outwards in the same two rows over a row of the tiles' tail fingers, the input pair's tails
-and the feet lie below, and the precharge devices and the
-second stage lie directly above the pair. The switch column and the divider sit at one side, and
+and the feet lie below, with the feet's keepers at the right end of the tail rows and the left of
+the foot row, and the precharge devices and the second stage lie directly above the pair. The switch
+column and the divider sit at one side, and
 the four MIM capacitors lie over the devices on Metal5 to TopMetal1. Every row has its own tie.
 
 ![comparator layout](doc/comparator_layout.png)
@@ -136,7 +141,7 @@ held.
 | trim_range, smaller span at either place | at least 30 mV | 34.01 mV | 32.30 mV | 35.43 mV | extracted |
 | trim_range_polarity, smaller span at the polarity decision (own row) | at least 30 mV | 34.01 mV | 32.30 mV | 35.43 mV | extracted |
 | worst_residual, half the largest gap plus the held code's drift (own row) | at most 1.5 mV | 1.268 mV | 1.336 mV | 2.082 mV | extracted |
-| decision_time, at 1 mV, lgcp_1 clock and the controller's load | at most 2 ns | 0.967 ns | 1.569 ns | 0.714 ns | extracted |
+| decision_time, at 1 mV, the controller's gated clock and load, polarity decision after the idle cycles included | at most 2 ns | 1.072 ns | 1.686 ns | 0.806 ns | extracted |
 | dnl, worst of 200 DAC instances | at most 0.8 LSB | 0.348 to 0.372 LSB |  |  | model |
 | missing_codes, the same instances | 0 | 0 |  |  | model |
 | sndr, at 4.9 MHz, worst of 200 instances | at least 57 dB |  | 60.54 to 60.64 dB |  | model |
@@ -175,9 +180,10 @@ The first conversion after power-up and after every release of RST_N must be dis
 after a reset the comparator's first decision can miss its bit cycle for a small input, which one
 mismatch draw did at ss_1v08_0c before the comparator's keepers were added. Every start found its
 operating point directly and read 1023 or 0 from its first conversion on, at the three corners in
-this run, and at the six crossings by hand before the trim was drawn as tiles. The power_up bench, which starts from supplies at 0 V, found its operating
-point at tt_1v20_27c and ss_1v08_0c in this run only through ngspice's transient fallback, where it
-had found it directly before the tiles. Its row reads 0 LSB at every corner, and no row holds how
+this run, and at the six crossings by hand before the trim was drawn as tiles. The power_up bench,
+which starts from supplies at 0 V, found its operating point at tt_1v20_27c and ss_1v08_0c in this
+run only through ngspice's transient fallback, where it had found it directly before the tiles. Its
+row reads 0 LSB at every corner, and no row holds how
 its operating point is found. The datasheet's section Start and reset gives the reset state.
 
 The drawn comparator passes the kit's DRC with no error and matches its schematic in LVS, and its
@@ -188,7 +194,8 @@ window_restore_sense (for logic_bench), sampler_top_plate_floating (the sampler'
 out, for start) and pair_source_on_trim_tail (a quarter of the pair on a tile's tail node, for
 LVS). The whole run caught all six: the decision took 2.33 and 3.10 ns at ss_1v08_0c and
 ff_1v32_85c (1.54 ns at tt_1v20_27c), the span fell to 15.8 to 20.1 mV, the SNDR to 15.0 to 15.7
-dB, the controller's bench failed 2,075 cases, two starts failed at ff_1v32_85c, and LVS failed. short_trim_foot took the place of a fault
+dB, the controller's bench failed 2,075 cases, two starts failed at ff_1v32_85c, and LVS failed.
+short_trim_foot took the place of a fault
 on segment 4's own tail when the tiles did away with it.
 
 ## Mismatch
@@ -227,7 +234,8 @@ both configurations SIGNOFF OPEN. The run of 3d17fd5 took 3,724 s for the rows a
 at the faults, because the patch of short_trim_foot no longer applied. The run of 6291469 took 3,837
 s for the rows and 2,356 s for the planted faults, 6,281 s in all, and ended with exit 0 and both
 configurations SIGNOFF OPEN. Five by-hand trim_range runs at the crossings shared the machine with
-its last ten minutes, while one fault's trim_range ran. The 35 minutes that the work aimed at are out of reach with
+its last ten minutes, while one fault's trim_range ran. The 35 minutes that the work aimed at are
+out of reach with
 these benches.
 
 ## Use
